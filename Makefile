@@ -1,0 +1,42 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := lw_bias lw_pdsw lw_ota lw_pseudores lw_rstsw lw_comp lw_ls
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+COSIM    := build/cosim/lw_seq_cosim.so
+CONFIG   := signoff/lullwake.toml
+PYTHON   ?= python3
+
+.PHONY: all netlists cosim check-generated channel signoff test clean
+
+all: netlists cosim check-generated
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and runs started in one second need undo in memory
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/lw_seq.sv rtl/lw_seq_cosim.v
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cp $^ build/cosim/
+	cd build/cosim && ngspice vlnggen lw_seq_cosim.v lw_seq.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+check-generated:
+	$(PYTHON) spice/gen_gainstage.py | cmp - spice/lw_gainstage.spice
+
+channel: all
+	signoff sim $(CONFIG) channel --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+ota phase margin as the reset follower, vcm at the top of its range
+.include spice/lw_gainstage.spice
+.include benches/testbench.spice
+
+vdd vdd 0 {vdd}
+vcore vcore 0 {vcore}
+
+xiref irefp vdd tb_iref_steady
+xbias irefp vbp vbpc vbn vbnc vcm_bias pd force vcore vdd 0 tb_bias_on
+xreset rst rstb force vcore vdd 0 tb_reset closed=1
+cvcm vcm_bias 0 15p
+
+* vcm forced to 1.3 V, the top of its range, where the switch is weakest
+vcm vcm 0 1.3
+vmic source 0 0.8
+xmic in source tb_microphone
+xvth vth vcm tb_threshold
+
+* probe between the ota output (y) and the network (x)
+xgain in x y vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
+vprobe x y dc 0 ac 0
+iprobe 0 x dc 0 ac 0
+xcomp x vth det pd vbp vbn vcore vdd 0 lw_comp
+cdet det 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4 rshunt=1e15
+op
+alter vprobe acmag = 1
+ac dec 40 100 100meg
+wrdata stb_voltage.txt v(x) v(y)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 100meg
+wrdata stb_current.txt i(vprobe)
+.endc
+.end

@@ -1,0 +1,62 @@
+* hub and microphone models shared by the benches
+
+* microphone: noiseless thevenin source behind its 400 ohm output
+.subckt tb_microphone out source
+rout source out 400
+.ends tb_microphone
+
+* hub's reference current, steady: 1 uA from vdd with 100 Mohm and 1 pF across
+* the source; viref senses the pin current
+.subckt tb_iref_steady irefp vdd
+iref vdd hub 1u
+rhub vdd hub 100meg
+chub vdd hub 1p
+viref irefp hub 0
+.ends tb_iref_steady
+
+* hub's threshold source, referred to the vcm pin behind 10 kohm
+.subckt tb_threshold vth vcm
+vth source vcm {vth}
+rth source vth 10k
+.ends tb_threshold
+
+* steady controls for benches without a clock: the sequencer's outputs as
+* levels behind 50 ohm, driving the macro's own output cells
+.subckt tb_awake seq_bias_en seq_amp_rst seq_ready seq_wake vcore
+vbias drive_bias 0 {vcore}
+rbias drive_bias seq_bias_en 50
+vrst drive_rst 0 0
+rrst drive_rst seq_amp_rst 50
+rready seq_ready 0 50
+rwake seq_wake 0 50
+.ends tb_awake
+
+* the sequencer as its verilator model, between bridges; the macro's own
+* output and input cells (in lw_listener) give the real edges
+.subckt tb_sequencer clk rst_n en det bias_ok bias_en amp_rst ready wake vcore
+aadc [clk rst_n en det bias_ok] [dclk drst_n den ddet dbias_ok] adc_in
+.model adc_in adc_bridge(in_low={0.4*vcore} in_high={0.6*vcore})
+aseq [dclk drst_n den ddet dbias_ok] [dbias_en damp_rst dready dwake] null sequencer
+.model sequencer d_cosim simulation="$ROOT/build/cosim/lw_seq_cosim.so"
+adac [dbias_en damp_rst dready dwake] [bias_en amp_rst ready wake] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vcore} t_rise=0.2n t_fall=0.2n)
+.ends tb_sequencer
+
+* bias switched on, for block benches: the enable through its level shifter
+.subckt tb_bias_on irefp vbp vbpc vbn vbnc vcm pd force vcore vdd vss
+vctl control 0 {vcore}
+rctl control enable 50
+xls enable en pd force vcore vdd vss lw_ls
+xpdsw irefp iref pd en force vcore vbp vbpc vbn vbnc vdd vss lw_pdsw
+xbias iref vbp vbpc vbn vbnc vcm bias_ok vcore vdd vss lw_bias
+cok bias_ok vss 15f
+.ends tb_bias_on
+
+* reset switch drive, closed or open, through the same shifter and inverter
+* as in lw_afe
+.subckt tb_reset rst rstb force vcore vdd vss closed=1
+vctl control 0 {closed*vcore}
+rctl control amp_rst 50
+xinv amp_rst_n amp_rst vcore vss sg13g2_inv_1
+xls amp_rst_n rstb rst force vcore vdd vss lw_ls
+.ends tb_reset

@@ -1,0 +1,138 @@
+`timescale 1ns / 1ps
+
+module lw_seq #(
+  parameter int N_RST    = 8,
+  parameter int N_SETTLE = 3,
+  parameter int N_HOLD   = 16384
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  input  logic det,
+  input  logic bias_ok,
+  output logic bias_en,
+  output logic amp_rst,
+  output logic ready,
+  output logic wake
+);
+
+  localparam int COUNT_WIDTH = $clog2(N_HOLD + 1);
+
+  typedef enum logic [1:0] {
+    WAIT_BIAS,
+    RESET,
+    SETTLE,
+    LISTEN
+  } state_t;
+
+  // every flop is cleared while the hub holds EN or RST_N low, so a stopped
+  // clock cannot leave READY or an open reset behind in power-down
+  logic clear_n;
+  assign clear_n = rst_n & en;
+
+  logic                   enabled;
+  logic [1:0]             bias_sync;
+  logic [1:0]             det_sync;
+  state_t                 state;
+  logic [COUNT_WIDTH-1:0] count;
+
+  logic bias_good;
+  logic det_high;
+  assign bias_good = bias_sync[1];
+  assign det_high  = det_sync[1];
+
+  // enable and synchronisers
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      enabled   <= 1'b0;
+      bias_sync <= 2'b00;
+      det_sync  <= 2'b00;
+    end else begin
+      enabled   <= 1'b1;
+      bias_sync <= {bias_sync[0], bias_ok};
+      det_sync  <= {det_sync[0], det};
+    end
+  end
+
+  // wake-up sequence
+  state_t                 state_next;
+  logic [COUNT_WIDTH-1:0] count_next;
+
+  always_comb begin
+    state_next = state;
+    count_next = count;
+    if (!enabled || !bias_good) begin
+      state_next = WAIT_BIAS;
+      count_next = '0;
+    end else begin
+      case (state)
+        WAIT_BIAS: begin
+          state_next = RESET;
+          count_next = COUNT_WIDTH'(1);
+        end
+
+        RESET: begin
+          if (count >= COUNT_WIDTH'(N_RST)) begin
+            state_next = SETTLE;
+            count_next = COUNT_WIDTH'(1);
+          end else begin
+            count_next = count + 1'b1;
+          end
+        end
+
+        SETTLE: begin
+          if (count >= COUNT_WIDTH'(N_SETTLE)) begin
+            state_next = LISTEN;
+            count_next = '0;
+          end else begin
+            count_next = count + 1'b1;
+          end
+        end
+
+        LISTEN: begin
+          if (!det_high) begin
+            count_next = '0;
+          end else if (count >= COUNT_WIDTH'(N_HOLD - 1)) begin
+            state_next = RESET;
+            count_next = COUNT_WIDTH'(1);
+          end else begin
+            count_next = count + 1'b1;
+          end
+        end
+
+        default: begin
+          state_next = WAIT_BIAS;
+          count_next = '0;
+        end
+      endcase
+    end
+  end
+
+  // ready and wake come from flops, so a state change cannot glitch them
+  logic reset_open;
+  logic ready_q;
+  logic wake_q;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      state      <= WAIT_BIAS;
+      count      <= '0;
+      reset_open <= 1'b0;
+      ready_q    <= 1'b0;
+      wake_q     <= 1'b0;
+    end else begin
+      state      <= state_next;
+      count      <= count_next;
+      reset_open <= (state_next == SETTLE) || (state_next == LISTEN);
+      ready_q    <= (state_next == LISTEN);
+      wake_q     <= (state_next == LISTEN) && det_sync[0];
+    end
+  end
+
+  // outputs, gated after the flops
+  assign bias_en = enabled & clear_n;
+  assign amp_rst = ~(reset_open & clear_n);
+  assign ready   = ready_q & clear_n;
+  assign wake    = wake_q & clear_n;
+
+endmodule

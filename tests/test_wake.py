@@ -1,0 +1,70 @@
+import math
+
+import pytest
+
+from lwmeas.wake import active_current, wake_figures
+from lwmeas.waves import MeasureError
+
+REFERENCE = 1.1
+HIGH = 1.2
+
+
+def record(ready_at, start=20e-3, tau=5e-6, release=13e-6, stop=200e-6):
+    # the output settles to REFERENCE, which the measurement finds itself
+    times = [index * 0.1e-6 for index in range(int(stop / 0.1e-6) + 1)]
+    enable = [HIGH if t >= 1e-6 else 0.0 for t in times]
+    ready = [HIGH if t >= ready_at else 0.0 for t in times]
+    output = [REFERENCE + (start * math.exp(-(t - release) / tau) if t >= release else start)
+              for t in times]
+    return times, enable, ready, output
+
+
+def test_settling_after_ready_sets_the_time():
+    # 20 mV decaying with 5 us enters the 5 mV band at 13 + 5 ln 4 us
+    t_wake, error, _, reference = wake_figures(*record(ready_at=16e-6), HIGH)
+    assert t_wake == pytest.approx(13e-6 + 5e-6 * math.log(4) - 1e-6, abs=0.15e-6)
+    assert error == pytest.approx(20e-3 * math.exp(-3 / 5), rel=0.02)
+
+
+def test_late_ready_sets_the_time():
+    t_wake, error, _, reference = wake_figures(*record(ready_at=25e-6), HIGH)
+    assert t_wake == pytest.approx(24e-6, abs=0.15e-6)
+    assert error > 0
+
+
+def test_error_sign_follows_the_output():
+    times, enable, ready, output = record(ready_at=16e-6, start=-20e-3)
+    _, error, _, _ = wake_figures(times, enable, ready, output, HIGH)
+    assert error < 0
+
+
+def test_reference_is_the_settled_level():
+    _, _, _, reference = wake_figures(*record(ready_at=16e-6), HIGH)
+    assert reference == pytest.approx(REFERENCE, abs=1e-6)
+
+
+def test_slow_output_sets_a_late_time():
+    # a 60 us settling enters the band long after ready
+    t_wake, _, _, _ = wake_figures(*record(ready_at=16e-6, tau=60e-6), HIGH)
+    assert t_wake > 60e-6
+
+
+def test_ready_falling_in_the_watch_fails():
+    times, enable, ready, output = record(ready_at=16e-6)
+    ready = [0.0 if 50e-6 < t < 60e-6 else value for t, value in zip(times, ready)]
+    with pytest.raises(MeasureError):
+        wake_figures(times, enable, ready, output, HIGH)
+
+
+def test_ready_missing_fails():
+    times, enable, _, output = record(ready_at=16e-6)
+    with pytest.raises(MeasureError):
+        wake_figures(times, enable, [0.0] * len(times), output, HIGH)
+
+
+def test_mean_current_of_a_step():
+    times = [0.0, 1.0, 1.0 + 1e-9, 3.0]
+    currents = [1.0, 1.0, 3.0, 3.0]
+    assert active_current(times, currents, 0.0, 2.0) == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        active_current(times, currents, 2.0, 4.0)
