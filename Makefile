@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := lw_bias lw_pdsw lw_ota lw_pseudores lw_rstsw lw_comp lw_ls
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -5,7 +6,7 @@ COSIM    := build/cosim/lw_seq_cosim.so
 CONFIG   := signoff/lullwake.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim check-generated channel signoff test clean
+.PHONY: all netlists cosim check-generated channel signoff test check clean
 
 all: netlists cosim check-generated
 
@@ -33,6 +34,12 @@ channel: all
 	signoff sim $(CONFIG) channel --corner tt
 
 signoff: all
+	signoff run $(CONFIG)
+
+# the command that continuous integration runs
+check: all test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 test:

@@ -1,30 +1,27 @@
 input-referred noise of the channel, 100 hz to 20 khz, from the microphone source
 .include spice/lw_gainstage.spice
-.include spice/lw_afe.spice
-.include spice/lw_listener.spice
 .include benches/testbench.spice
 
 vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 
+xiref irefp vdd tb_iref_steady
+xbias irefp vbp vbpc vbn vbnc vcm pd force vcore vdd 0 tb_bias_on
+xreset rst rstb force vcore vdd 0 tb_reset closed=0
+
 vmic source 0 dc 0.8 ac 1
 xmic in source tb_microphone
-xiref irefp vdd tb_iref_steady
 xvth vth vcm tb_threshold
-xctl seq_bias_en seq_amp_rst seq_ready seq_wake vcore tb_awake
 
-xdut in irefp vcm vth clk rst_n en ready wake
-+ seq_bias_en seq_amp_rst seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
-rclk clk 0 50
-rrstn rst_n 0 50
-ren en 0 50
-cdet det_in 0 5f
-cok bias_ok_in 0 5f
+xgain in out out inn inp vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
+xcomp out vth det pd vbp vbn vcore vdd 0 lw_comp
+xservo out inn inp vcm tb_servo
+cdet det 0 5f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e15
-noise v(xdut.xafe.out) vmic dec 40 100 20k
+option method=gear reltol=1e-4
+noise v(out) vmic dec 40 100 20k
 setplot noise2
 let in_uvrms = inoise_total * 1e6
 print in_uvrms

@@ -17,7 +17,7 @@ xmic in source tb_microphone
 xvth vth vcm tb_threshold
 
 * probe between the ota output (y) and the network (x)
-xgain in x y vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
+xgain in x y inn inp vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
 vprobe x y dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 xcomp x vth det pd vbp vbn vcore vdd 0 lw_comp

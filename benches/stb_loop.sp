@@ -14,10 +14,11 @@ xmic in source tb_microphone
 xvth vth vcm tb_threshold
 
 * probe between the ota output (y) and the network (x)
-xgain in x y vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
+xgain in x y inn inp vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
 vprobe x y dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 xcomp x vth det pd vbp vbn vcore vdd 0 lw_comp
+xservo x inn inp vcm tb_servo
 cdet det 0 5f
 
 
@@ -25,7 +26,7 @@ cdet det 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 rshunt=1e15
+option method=gear reltol=1e-4
 op
 alter vprobe acmag = 1
 ac dec 40 100 100meg

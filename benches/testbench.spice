@@ -60,3 +60,13 @@ rctl control amp_rst 50
 xinv amp_rst_n amp_rst vcore vss sg13g2_inv_1
 xls amp_rst_n rstb rst force vcore vdd vss lw_ls
 .ends tb_reset
+
+* dc servo for the small-signal benches. With the reset open the summing
+* nodes have no dc solution near their awake state in ngspice (leakage and
+* gmin outweigh what the pseudo-resistors carry), so the operating point
+* would rail the output. These inductors hold inn to out and inp to vcm at dc,
+* as the reset leaves them, and are open from far below 1 hz upwards.
+.subckt tb_servo out inn inp vcm
+lfeedback out inn 1e15
+lreplica vcm inp 1e15
+.ends tb_servo

@@ -11,7 +11,7 @@ xpdsw irefp iref pd en force vcore vbp vbpc vbn vbnc vdd vss lw_pdsw
 xbias iref vbp vbpc vbn vbnc vcm bias_ok vcore vdd vss lw_bias
 
 * signal path
-xgain in out out vcm rst rstb vbp vbpc vbn vbnc vdd vss lw_gainstage
+xgain in out out gain_inn gain_inp vcm rst rstb vbp vbpc vbn vbnc vdd vss lw_gainstage
 xcomp out vth det pd vbp vbn vcore vdd vss lw_comp
 
 * estimated wire loads

@@ -1,0 +1,217 @@
+Design review
+=============
+
+The plan was reviewed twice before it was built, and the changes made while the
+first cut was built were reviewed once more. Each finding below has a failing
+case worked through by hand or by a short simulation, a severity, the fix (or
+the reason there is none) and the run that covers it. Bench names refer to the
+benches of ``signoff/lullwake.toml``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A minimum transmission gate has about 10 kohm at ss_cold with VCM at
+       1.3 V. Into about 19.6 pF on the summing node it makes a pole at
+       0.74 MHz inside the reset follower, and a 6 MHz OTA keeps about
+       10 degrees of margin.
+     - high
+     - OTA GBW held at 1 to 2 MHz. The switch is a wider device (see C8
+       below) with about 1.4 kohm at ss_cold and 1.3 V.
+     - ``stb_follower`` with VCM forced to 1.3 V, row pm_follower
+   * - R2
+     - With VDD up and VCORE at 0 the shifter latches keep any state, so the
+       bias can stay on. EN falling with CLK stopped leaves bias_en high.
+     - high
+     - VCORE detector forcing the shifters, shifter leakers (C3), EN and
+       RST_N gate the sequencer outputs after the flops and clear every flop.
+     - ``pd`` (VDD first, EN low, clock stopped, VCORE removed), row pd_current
+   * - R3
+     - READY is open loop: IREF late by 8 us, IREF absent or a VDD dip while
+       READY is high leave the reset open on a channel that is not biased.
+     - high
+     - bias_ok from a mirrored copy of IREF, counted after synchronisation,
+       READY dropped and the reset closed when bias_ok falls.
+     - ``wake_iref_late``, ``wake_iref_absent``, ``wake_vdd_dip`` (listed as
+       pending until they are built)
+   * - R4
+     - At vth = 5 mV with 10 mV of hysteresis the release point is VCM
+       itself, so WAKE sticks.
+     - high
+     - 4 mV of hysteresis, vth from 20 to 200 mV.
+     - ``channel`` at vth = 20 and 200 mV, rows function and function_tt
+   * - R5
+     - Half of 10 mV of hysteresis plus the residue break the offset mean,
+       and a rising ramp at the source reads the trip the wrong way for an
+       inverting stage.
+     - high
+     - 4 mV of hysteresis, falling ramp, offset taken at the output and
+       divided by the gain measured in the same deck, no clock.
+     - ``offset`` (30 fixed-seed samples a corner), row offset
+   * - R6
+     - A 2 uA VCM stack needs about 9 us to lift Cin' out of power-down, so
+       VCM still moves at release.
+     - medium
+     - VCM stack fed with 10 uA, wake bench starts with every node discharged.
+     - ``wake``, row wake
+   * - R7
+     - The hub's 100 Mohm into an IREF pin clamped to VSS draws 36 nA at
+       ff_hot.
+     - medium
+     - The pin is disconnected by a switch in power-down, the inner node
+       clamped.
+     - ``pd`` prints iref_pd_na and counts it in idd_pd_na
+   * - R8
+     - A loud burst leaves unequal charge behind the pseudo-resistors and the
+       step decays over milliseconds to seconds.
+     - medium
+     - The sequencer re-runs the reset after N_HOLD clocks of DET high.
+     - the overload run, not built yet (listed as pending)
+   * - R9
+     - A noise model of the OTA alone misses the noise gain and the
+       pseudo-resistor term by about 2.6 dB.
+     - medium
+     - The model adds both terms and the source's thermal noise.
+     - row model_noise, the model is not built yet (listed as pending)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - vth = 40 mV, a 100 Hz tone of 1 mV peak keeps DET high for 3.7 ms.
+       With N_HOLD = 2048 the sequencer takes it for an overload and resets
+       near the crest, which leaves 99 mV of offset decaying for 160 ms.
+     - high
+     - N_HOLD = 16384 clocks (16.4 ms), longer than a half-cycle at 100 Hz
+       and still inside the 20 ms recovery.
+     - a 100 Hz burst in the channel bench is not built yet (listed as pending)
+   * - S2
+     - A tone present when the reset opens is stored on Cin as an offset, and
+       the pseudo-resistor corner, bounded only from above, can be far below
+       1 Hz at tt and cold, so the error lasts seconds.
+     - high
+     - None yet. A bias-controlled pseudo-resistor is the planned remedy. The
+       AC bench shows the spread: the corner is below 0.01 Hz at tt.
+     - channel runs with a tone at release, not built yet (listed as pending)
+   * - S3
+     - An overload whose last half-cycle leaves the output below VCM never
+       starts the N_HOLD count, so only the pseudo-resistor restores it.
+     - medium
+     - None yet. A low-side detector or a re-reset after DET activity is the
+       planned remedy (see C-F2).
+     - overload run at ss_cold with both final polarities, not built yet
+       (listed as pending)
+   * - S4
+     - READY high, the hub stops CLK, lowers EN, restarts later. The flops
+       still hold the listening state, so READY is high while the amplifier
+       restarts with the reset open.
+     - high
+     - Every sequencer flop, the synchronisers included, is cleared while EN
+       or RST_N is low.
+     - ``pd`` (READY read before the clock stops), the sequencer bench when
+       it is built (listed as pending)
+   * - S5
+     - The output can meet 5 mV at READY while still moving towards a larger
+       final error, because the loop's time constant is about 19 us.
+     - medium
+     - t_wake runs to the later of READY and the output's last entry into
+       +-5 mV, watched for 100 us after READY. A run whose output is outside
+       the band at the end of the watch gives no figure.
+     - ``wake``, row wake, and the tests of ``lwmeas.wake``
+   * - S6
+     - The OTA noise frozen on the summing node when the reset opens is
+       multiplied by about 120 at the output: 2.3 to 3.2 mVrms, most of the
+       5 mV.
+     - medium
+     - None yet. The estimate from a .noise run of the reset follower is not
+       built (listed as pending).
+     - not covered yet
+
+Review of the changes made for the first build
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C-F1
+     - bias_ok was an inverter on VCORE driven by a node pulled up from VDD.
+       With VDD at 0 that node sits at 0 V, so bias_ok reads good. A VDD dip
+       while READY is high, or VCORE before VDD, leaves the reset open.
+     - high
+     - The node is now pulled up by a copy of IREF from VDD and pulled down
+       by a weak sink whose gates sit on VCORE, and two inverters on VCORE
+       buffer it. With VDD at 0 and VCORE present, bias_ok is low.
+     - ``wake_vdd_dip``, not built yet (listed as pending)
+   * - C-F2
+     - N_HOLD only acts on residues that keep DET high. A residue below VCM,
+       or a positive one that decays below the release point before the
+       count ends, is left to the pseudo-resistor.
+     - medium
+     - None yet, the same remedy as S3.
+     - the overload run, not built yet
+   * - C-F3
+     - The reference of the wake figure, an operating point of an awake copy
+       with the reset open, is set by leakage into the summing nodes and does
+       not converge at ff_hot.
+     - medium
+     - The reference is the output's own level 100 to 120 us after READY.
+       The charge-injection residue then shows in the offset row, whose rest
+       point is read after the reset opens.
+     - ``wake``, ``offset``
+   * - C-F4
+     - READY decoded from two state bits can glitch when both bits change.
+     - low
+     - READY and WAKE come from flops, still gated after the flops.
+     - ``wake``, ``channel``
+   * - C-C1
+     - A power-down window that opens at a transition averages recharge
+       current into the leakage figure.
+     - low
+     - Every window of the pd bench opens at least 30 us after the last
+       transition.
+     - ``pd``
+
+Changes found sound in that review: the asynchronous clear and its release
+near a clock edge, the shifter leakers at every corner (2.0 to 5.2 uA per
+shifter when on, at most 0.2 nA in power-down, falling to power-down by
+itself below 0.45 to 0.68 V of VCORE), the reset drive's polarity through the
+inverter, and the replica Cf'.
+
+Changes made after the reviews
+------------------------------
+
+C8. The reset switch is an NMOS device without its PMOS half. In an n-well at
+VDD the PMOS leaked several pA into the summing node at ff_hot, more than the
+pseudo-resistor carries. With its gate at VDD the NMOS alone gives about
+1.4 kohm at ss_cold and VCM = 1.3 V.
+
+C9. The pseudo-resistor's wells sit on its driven side (the OTA output, or
+VCM), not on its middle node. On the middle node their leakage to the
+substrate pulled both OTA inputs about 0.5 V below VCM.
+
+These two changes have not had a review of their own yet, and the pending list
+says so.
