@@ -18,11 +18,14 @@ xcomp out vth det pd vbp vbn vcore vdd 0 lw_comp
 xservo out inn inp vcm tb_servo
 cdet det 0 5f
 
+* starting guess for the operating point, near vcm
+.nodeset v(out)=1.1 v(inn)=1.1 v(inp)=1.1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e15
 ac dec 20 10 100k
 let gain = v(out) / v(source)
 wrdata ac.txt gain

@@ -18,10 +18,17 @@ xcomp out vth det pd vbp vbn vcore vdd 0 lw_comp
 xservo out inn inp vcm tb_servo
 cdet det 0 5f
 
+* starting guess for the operating point, near vcm
+.nodeset v(out)=1.1 v(inn)=1.1 v(inp)=1.1
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e15
 noise v(out) vmic dec 40 100 20k
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_uvrms = inoise_total * 1e6
 print in_uvrms

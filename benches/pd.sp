@@ -41,7 +41,9 @@ cwake wake 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 rshunt=1e15
+* reltol 3e-4: at ff_hot the bias shifter switching as the enable falls with
+* the clock stopped stalls the time step at 1e-4
+option method=gear reltol=3e-4 rshunt=1e15
 tran 50n 470u 0 0.5u uic
 wrdata pd.txt i(vdd) i(viref) i(vcore) v(ready)
 meas tran ready_before_clock_stop find v(ready) at=199u

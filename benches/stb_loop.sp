@@ -22,11 +22,14 @@ xservo x inn inp vcm tb_servo
 cdet det 0 5f
 
 
+* starting guess for the operating point, near vcm
+.nodeset v(x)=1.1 v(y)=1.1 v(inn)=1.1 v(inp)=1.1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e15
 op
 alter vprobe acmag = 1
 ac dec 40 100 100meg

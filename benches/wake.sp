@@ -5,8 +5,10 @@ wake-up of the whole macro from power-down, sequencer in the loop
 .include benches/testbench.spice
 
 * supplies ramp up at the start: the run begins with every node discharged,
-* the deepest power-down state (vcm and both inputs at vss)
-vdd vdd 0 pwl(0 0 2u {vdd})
+* the deepest power-down state (vcm and both inputs at vss). With dip=1 vdd
+* falls to 0 for 20 us while ready is high.
+.param iref_delay=0 iref_on=1 dip=0
+vdd vdd 0 pwl(0 0 2u {vdd} 100u {vdd} 101u {vdd*(1-dip)} 121u {vdd*(1-dip)} 122u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
 
 * hub: clock, reset and enable behind 50 ohm, enable launched just after a clock edge
@@ -17,8 +19,10 @@ rrstn reset rst_n 50
 ven enable 0 pwl(0 0 20.52u 0 20.522u {vcore})
 ren enable en 50
 
-* hub's reference current, switched on over 200 ns from the enable edge
-iref vdd hub pwl(0 0 20.52u 0 20.72u 1u)
+* hub's reference current, switched on over 200 ns from the enable edge (or
+* iref_delay later, or never), and collapsing with vdd as the hub's would
+virefon irefon 0 pwl(0 0 {20.52u+iref_delay} 0 {20.72u+iref_delay} {iref_on})
+biref vdd hub i = 1u * v(irefon) * min(1, max(0, v(vdd) - 2))
 rhub vdd hub 100meg
 chub vdd hub 1p
 viref irefp hub 0
@@ -38,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 rshunt=1e15
-tran 20n 170u 0 0.25u uic
+tran 20n 260u 0 0.25u uic
 wrdata wake.txt v(en) v(ready) v(xdut.xafe.out) i(vdd)
 .endc
 .end

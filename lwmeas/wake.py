@@ -11,10 +11,12 @@ def wake_figures(times, enable, ready, output, logic_high, band=5e-3, watch=100e
                  level_window=20e-6):
     """Return (t_wake, error at ready, ready time, reference).
 
-    The reference is the output's reset-open operating level, its mean over
-    `level_window` once `watch` has passed after READY. t_wake runs from the
-    enable edge to the later of READY and the output's last entry into
-    reference +- band before the watch ends.
+    READY is its last rising edge, so a run in which the channel drops READY
+    and wakes again is judged on the second wake-up. The reference is the
+    output's reset-open operating level, its mean over `level_window` once
+    `watch` has passed after READY. t_wake runs from the enable edge to the
+    later of READY and the output's last entry into reference +- band before
+    the watch ends.
     """
     if not len(times) == len(enable) == len(ready) == len(output):
         raise MeasureError("vectors of unequal length")
@@ -26,7 +28,7 @@ def wake_figures(times, enable, ready, output, logic_high, band=5e-3, watch=100e
     ready_edges = [edge for edge in crossings(times, ready, half, +1) if edge > start]
     if not ready_edges:
         raise MeasureError("ready never rises after enable")
-    ready_at = ready_edges[0]
+    ready_at = ready_edges[-1]
     end = ready_at + watch
     if times[-1] < end + level_window:
         raise MeasureError("the record stops before the watch after ready ends")
@@ -48,6 +50,13 @@ def wake_figures(times, enable, ready, output, logic_high, band=5e-3, watch=100e
     settled_at = last_entry if last_entry is not None else start
     error = interpolate(times, output, ready_at) - reference
     return max(ready_at, settled_at) - start, error, ready_at, reference
+
+
+def rises(times, values, logic_high):
+    """Number of rising edges of a logic signal."""
+    if len(times) != len(values):
+        raise MeasureError("vectors of unequal length")
+    return len(crossings(times, values, logic_high / 2, +1))
 
 
 def mean(times, values, start, stop):
@@ -76,6 +85,11 @@ def main(argv=None):
         vcore = args.vcore if args.vcore is not None else core_supply()
         table = read_table(f"{folder}/{args.table}")
         times = column(table, "time")
+        ready_rises = rises(times, column(table, "v(ready)"), vcore)
+        emit("ready_rises", ready_rises)
+        if ready_rises == 0:
+            print("ready never rises: no wake-up figures")
+            return 0
         t_wake, error, ready_at, _ = wake_figures(
             times, column(table, "v(en)"), column(table, "v(ready)"),
             column(table, "v(xdut.xafe.out)"), vcore)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from lwmeas.wake import active_current, wake_figures
+from lwmeas.wake import active_current, rises, wake_figures
 from lwmeas.waves import MeasureError
 
 REFERENCE = 1.1
@@ -51,7 +51,7 @@ def test_slow_output_sets_a_late_time():
 
 def test_ready_falling_in_the_watch_fails():
     times, enable, ready, output = record(ready_at=16e-6)
-    ready = [0.0 if 50e-6 < t < 60e-6 else value for t, value in zip(times, ready)]
+    ready = [0.0 if t > 50e-6 else value for t, value in zip(times, ready)]
     with pytest.raises(MeasureError):
         wake_figures(times, enable, ready, output, HIGH)
 
@@ -68,3 +68,26 @@ def test_mean_current_of_a_step():
     assert active_current(times, currents, 0.0, 2.0) == pytest.approx(2.0, rel=1e-6)
     with pytest.raises(MeasureError):
         active_current(times, currents, 2.0, 4.0)
+
+
+def test_second_wake_up_is_judged():
+    # ready rises, falls in a dip and rises again at 60 us; the output is
+    # pulled 30 mV off during the dip and settles with 5 us afterwards
+    times = [index * 0.1e-6 for index in range(3001)]
+    enable = [HIGH if t >= 1e-6 else 0.0 for t in times]
+    ready = [HIGH if 16e-6 <= t < 40e-6 or t >= 60e-6 else 0.0 for t in times]
+    output = [REFERENCE + (30e-3 if 40e-6 <= t < 57e-6 else
+                           30e-3 * math.exp(-(t - 57e-6) / 5e-6) if t >= 57e-6 else 0.0)
+              for t in times]
+    t_wake, error, ready_at, _ = wake_figures(times, enable, ready, output, HIGH)
+    assert ready_at == pytest.approx(60e-6, abs=0.15e-6)
+    assert error == pytest.approx(30e-3 * math.exp(-3 / 5), rel=0.02)
+    assert t_wake == pytest.approx(57e-6 + 5e-6 * math.log(6) - 1e-6, abs=0.15e-6)
+
+
+def test_rises_are_counted():
+    times = [0, 1, 2, 3, 4, 5]
+    assert rises(times, [0, 1.2, 0, 1.2, 1.2, 0], HIGH) == 2
+    assert rises(times, [0] * 6, HIGH) == 0
+    with pytest.raises(MeasureError):
+        rises(times, [0] * 5, HIGH)

@@ -1,0 +1,139 @@
+Design notes
+============
+
+Each entry records a failure met while the first cut was built: what failed,
+its cause and its fix. Figures are from the schematic netlists, in runs of
+``signoff sim`` at the corner named, unless the entry says otherwise.
+
+OTA
+---
+
+Sinks on the shared NMOS bias unit
+   A 30u/2u sink at 12 uA gave 87 nV/rtHz at 1 kHz, about 6 to 8 uVrms of
+   OTA noise once integrated (hand estimate from that one device's .noise).
+   The unit's fixed 2 um length sets its gm/Id. The sinks now take a local
+   long-channel mirror (40 um) fed from the PMOS bias, and vbn and vbnc are
+   not used by the OTA.
+
+Sinks in triode
+   The fold node sat at 0.17 V against a saturation voltage of 0.26 V, which
+   left 101 dB of DC gain. A local cascode bias now puts the fold node near
+   0.45 V.
+
+Tail headroom at VCM = 1.3 V
+   With the pair's bulk on VDD, Vsg reached 1.07 V at ss_cold. The pair's
+   bulk is tied to the tail, which gives 0.60 to 0.71 V.
+
+Noise of the second version
+   20 nV/rtHz white and 48 nV/rtHz at 1 kHz, mostly flicker from the mirror
+   and the sinks. The devices were lengthened at the same W/L, the pair
+   current raised from 5 to 7 uA and Cc raised from 12 to 17.5 pF. The
+   flicker corner is still 630 to 890 Hz against the 500 Hz budget, which the
+   noise row absorbs (3.7 uVrms at tt).
+
+OTA start-up slower than the wake-up
+   In the first wake run at tt the follower output sat near 0.2 V for 12 us
+   and the reset opened before the OTA was biased, so the output railed. The
+   local sink reference charged the sinks' 26 pF of gate capacitance from
+   2 uA. It now takes four bias units (8 uA) and the wake row reads 15.0 us
+   with the output 1.6 mV from its operating level at READY.
+
+Bias and power-down
+-------------------
+
+Start-up deadlock
+   With vbnc at 0 every cascode was off and the tt operating point found the
+   dead state. A start-up device from vbp to vbnc, gated by vbn, now conducts
+   until vbnc rises above vbn.
+
+bias_ok with VDD absent
+   bias_ok came from an inverter on VCORE whose input was pulled up from
+   VDD, so with VDD at 0 it read good (found in the review of the first
+   build). The sense node is now pulled up by a copy of IREF from VDD and
+   down by a weak sink gated from VCORE, and two inverters on VCORE buffer
+   it. The threshold is 0.14 to 0.46 uA of IREF over the corners, and bias_ok
+   reads low with VDD at 0.
+
+VCORE detector falling threshold
+   When VCORE is removed with VDD present, force rises only once VCORE is
+   below about 0.1 V, because its only pull-up is a sub-nA chain. This is not
+   fixed. The level shifters now fall to power-down by themselves when both
+   of their pull-down legs are off (next entry), so the detector is no longer
+   needed for that case.
+
+Level shifter
+-------------
+
+Latch kept its state without VCORE
+   With VCORE removed both legs of the cross-coupled latch are off, so it
+   held the listening state. Two always-on long-channel leakers now pull the
+   latch towards power-down. They cost about 1.6 uA each while the latch is
+   in the listening state and nothing in power-down.
+
+Comparator
+----------
+
+Hysteresis of the first cut
+   11 mV instead of 4 mV, because the pair ran at a gm/Id of about 10/V
+   rather than in weak inversion. The cross-coupled devices were re-ratioed
+   after the pair was resized.
+
+Hysteresis spread under mismatch
+   With 2u/10u loads the 30-sample sigma was 0.98 mV and the range 2.5 to
+   6.3 mV. A wider pair (40u/2u) at a higher gm/Id and longer loads brought
+   sigma to 0.41 to 0.48 mV.
+
+Delay
+   1.9 us at ss_hot with large load devices and a 4 uA tail. Smaller copies
+   and a three-unit tail give 1.16 us.
+
+Chatter at the noise limit
+   With 1 mVrms of noise on its input (the noise row's limit referred to the
+   output), one of ten mismatch samples at ff_hot gave four edges instead of
+   two. Not fixed, and listed as open.
+
+Gain stage
+----------
+
+PMOS half of the reset switch leaked into the summing node
+   At ff_hot the PMOS device and its dummy leaked about 6 pA from their
+   n-well at VDD into the summing node, far more than the pseudo-resistor
+   carries. The switch is now an NMOS device with an NMOS half-size dummy.
+   With its gate at VDD it gives about 1.4 kohm at ss_cold and VCM = 1.3 V.
+
+Pseudo-resistor wells on the middle node
+   The wells' leakage to the substrate pulled both OTA inputs about 0.5 V
+   below VCM in the operating point. The wells now sit on the driven side
+   (the OTA output, or VCM). The generator first wired both pseudo-resistors
+   the wrong way round (wells on the summing nodes), which the operating
+   point showed at once.
+
+No operating point with the reset open
+   The AC, noise and loop-stability benches railed the output in their
+   operating point, at every corner, whatever the gmin, rshunt, nodeset or
+   transient-op settings. With the reset open the summing nodes reach their
+   DC level only through the pseudo-resistors, which carry well under 1 pA,
+   and the models' junction leakage and ngspice's gmin outweigh that. A
+   transient from a real wake-up shows the awake state holding (about
+   0.1 mV of drift in 5 ms at ff_hot), but it is not a DC solution. These
+   benches now hold inn to the output and inp to VCM at DC with 1e15 H
+   inductors, as the reset leaves them, which are open at every frequency
+   that the rows use. The drift itself stays listed as open.
+
+Benches
+-------
+
+Operating point in power-down
+   The wake and channel benches failed to find an operating point with the
+   macro powered down, because most nodes float. They now start from every
+   node discharged, with the supplies ramped in 2 us, which is also the
+   deepest power-down state (VCM and both inputs at VSS).
+
+Offset rest point
+   The first offset bench took the rest point after the gain-measuring step
+   at the source, which added the step's 10 mV at the output to the offset
+   and gave a 0.1 mV mean. The rest point is now read before the step.
+
+Time step at ff_hot in the pd bench
+   The transient stopped with "timestep too small" in the bias shifter as EN
+   fell with the clock stopped. The pd bench runs with reltol = 3e-4.
