@@ -6,7 +6,7 @@ COSIM    := build/cosim/lw_seq_cosim.so
 CONFIG   := signoff/lullwake.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim check-generated channel signoff test check clean
+.PHONY: all netlists cosim check-generated channel signoff test check plots clean
 
 all: netlists cosim check-generated
 
@@ -44,6 +44,9 @@ check: all test
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build
