@@ -202,8 +202,7 @@ matching extremes and vth = 40 mV unless stated.
      - 41
      - nA
 
-The active current from VDD is 114 uA at tt (limit 200 uA): OTA 80 uA,
-bias and VCM stack 20 uA, comparator 8 uA, level shifters 6 uA. The channel
+The active current from VDD is 114 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF 8 us late, IREF absent and a 20 us VDD dip behave as
 the sequencer intends at every corner (rows of ``signoff/lullwake.toml``).
