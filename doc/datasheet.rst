@@ -166,6 +166,13 @@ matching extremes and vth = 40 mV unless stated.
      - -0.012
      - -0.021
      - mV
+   * - Noise frozen by the reset, referred to the input (estimate)
+     - 66
+     - 44.5
+     - 38.3
+     - 46.4
+     - 52.4
+     - uVrms
    * - Wake-up, EN to READY with the output settled
      - 20
      - 14.98
@@ -201,6 +208,10 @@ matching extremes and vth = 40 mV unless stated.
      - 0.58
      - 41
      - nA
+
+The frozen noise is a random offset at each wake-up, estimated from a .noise
+run of the reset follower (``sampled`` bench, ``signoff sim`` at each corner);
+ngspice's devices are silent in transient, so no transient shows it.
 
 The active current from VDD is 114 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the

@@ -141,9 +141,14 @@ Second review of the plan
        multiplied by about 120 at the output: 2.3 to 3.2 mVrms, most of the
        5 mV.
      - medium
-     - None yet. The estimate from a .noise run of the reset follower is not
-       built (listed as pending).
-     - not covered yet
+     - Estimated with a .noise run of the reset follower: the voltage across
+       Cin less that across Cin', from 20 kHz upwards (slower noise cancels
+       against its sample), is 38 to 52 uVrms at the corners, or about 4 to
+       5 mVrms at the output. It does not enter the wake row, because the
+       level that it shifts is the operating point that the output then
+       settles to, but it is a random offset at every wake-up. A row holds it
+       to 66 uVrms, so that its 3 sigma fits the offset row's 0.2 mV.
+     - ``sampled``, row sampled_noise
 
 Review of the changes made for the first build
 ----------------------------------------------

@@ -14,6 +14,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
 from lwmeas.stability import loop_gain  # noqa: E402
@@ -51,6 +52,8 @@ def noise(folder):
     axis.loglog(table["frequency"], [value * 1e9 for value in table["inoise_spectrum"]])
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
     axis.set_title("input-referred noise density, tt")
     save(plot, "noise.png")
 
@@ -63,9 +66,14 @@ def follower(folder):
              for a, b, c in zip(voltage["v(x)"], voltage["v(y)"], current["i(vprobe)"])]
     plot, axis = figure()
     axis.semilogx(frequencies, [20 * math.log10(abs(g)) for g in gains], label="magnitude (dB)")
+    phases = []
+    for g in gains:
+        value = math.degrees(math.atan2(g.imag, g.real))
+        while phases and value - phases[-1] > 180:
+            value -= 360
+        phases.append(value)
     phase = axis.twinx()
-    phase.semilogx(frequencies, [math.degrees(math.atan2(g.imag, g.real)) for g in gains],
-                   color="tab:orange", label="phase (deg)")
+    phase.semilogx(frequencies, phases, color="tab:orange", label="phase (deg)")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")

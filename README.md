@@ -27,8 +27,9 @@ from power-down in 15 us, and in power-down the macro draws nanoamps.
 ## Results
 
 All figures are from the schematic netlists with estimated wire loads, from
-one `signoff run signoff/lullwake.toml` of this revision; the worst corner is
-named. Nothing is drawn or extracted yet.
+one `signoff run signoff/lullwake.toml` of this revision (the frozen noise from
+`signoff sim` of its bench at each corner); the worst corner is named. Nothing
+is drawn or extracted yet.
 
 | Row | Limit | Worst (schematic) | Corner |
 |---|---|---|---|
@@ -39,6 +40,7 @@ named. Nothing is drawn or extracted yet.
 | OTA open-loop DC gain | at least 80 dB | 119.1 dB | ff_hot |
 | Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | +0.040 mV | ss_hot |
 | Wake-up, EN to READY with the output settled | at most 20 us | 14.98 us | every corner |
+| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 52 uVrms | ff_hot |
 | Active current | at most 200 uA at tt | 114 uA | tt |
 | Power-down current, VDD and IREF pins | at most 100 nA | 5.7 nA | ff_hot |
 | Core-supply leakage in power-down (reported) | none | 41 nA | ff_hot |
