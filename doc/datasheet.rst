@@ -220,9 +220,15 @@ the sequencer intends at every corner (rows of ``signoff/lullwake.toml``).
 
 The pseudo-resistors' high-pass corner is not bounded from below: at tt it
 lies below 0.01 Hz (AC run of an earlier netlist). With the reset open the
-summing nodes are held only by the pseudo-resistors, so the output drifts
-slowly, about 0.1 mV in 5 ms at ff_hot, and the sequencer's N_HOLD reset
-catches only a drift upwards. This is listed as open.
+summing nodes are held only by the pseudo-resistors, and the output's level
+over tens of milliseconds after wake-up has not been simulated yet. The
+sequencer's N_HOLD reset catches only a shift upwards. Both are listed as
+open.
+
+After three cycles of a 30 mV, 1 kHz burst that drives the output to both
+rails, the rest level returns to within 4.4 mV of its level before the burst
+in 2 ms at every corner, for either sign of the last half-cycle (``overload``
+bench, row overload_recovery).
 
 Curves
 ------

@@ -98,27 +98,34 @@ Gain stage
 PMOS half of the reset switch leaked into the summing node
    At ff_hot the PMOS device and its dummy leaked about 6 pA from their
    n-well at VDD into the summing node, far more than the pseudo-resistor
-   carries. The switch is now an NMOS device with an NMOS half-size dummy.
-   With its gate at VDD it gives about 1.4 kohm at ss_cold and VCM = 1.3 V.
+   carries. A single NMOS switch then leaked about 20 pA once the output
+   clipped to VSS, with its gate and source both at 0 V, and a 30 mV burst
+   left the output 262 mV high at ff_hot. The switch is now an NMOS T-switch
+   whose middle is held at VCM while open: 35 fA with the output at 0 V,
+   1.8 kohm at ss_hot and VCM = 1.3 V, the weakest corner.
 
-Pseudo-resistor wells on the middle node
-   The wells' leakage to the substrate pulled both OTA inputs about 0.5 V
-   below VCM in the operating point. The wells now sit on the driven side
-   (the OTA output, or VCM). The generator first wired both pseudo-resistors
-   the wrong way round (wells on the summing nodes), which the operating
-   point showed at once.
+Pseudo-resistor wells moved and moved back
+   In an operating point the OTA inputs sat about 0.5 V below VCM, which was
+   taken for the wells' leakage to the substrate, and the wells were moved to
+   the driven side. The kit's hv PMOS has no well-to-substrate element, so
+   the pull was the operating point's own artefact (next entry). On the
+   driven side the summing node's diffusion forms a junction with the well
+   at the OTA output, which conducts on large signals and left the output at
+   the rail after a 30 mV burst. The wells are back on the middle node, and
+   the overload bench covers the case.
 
 No operating point with the reset open
    The AC, noise and loop-stability benches railed the output in their
    operating point, at every corner, whatever the gmin, rshunt, nodeset or
-   transient-op settings. With the reset open the summing nodes reach their
-   DC level only through the pseudo-resistors, which carry well under 1 pA,
-   and the models' junction leakage and ngspice's gmin outweigh that. A
-   transient from a real wake-up shows the awake state holding (about
-   0.1 mV of drift in 5 ms at ff_hot), but it is not a DC solution. These
+   transient-op settings. With the reset open the summing nodes are tied to
+   the rest of the circuit only through the pseudo-resistors, whose
+   conductance is near 1e-13 S or lower, so Newton and gmin stepping fail and
+   ngspice's transient fallback ends on a railed state. A hand check at
+   ff_hot (16.5 fA of switch leakage against the pseudo-resistor's 0.43 pA)
+   puts the real DC level within a few millivolts of the awake one. These
    benches now hold inn to the output and inp to VCM at DC with 1e15 H
    inductors, as the reset leaves them, which are open at every frequency
-   that the rows use. The drift itself stays listed as open.
+   that the rows use.
 
 Benches
 -------

@@ -25,8 +25,8 @@ First review of the plan
        0.74 MHz inside the reset follower, and a 6 MHz OTA keeps about
        10 degrees of margin.
      - high
-     - OTA GBW held at 1 to 2 MHz. The switch is a wider device (see C8
-       below) with about 1.4 kohm at ss_cold and 1.3 V.
+     - OTA GBW held at 1 to 2 MHz. The switch is an NMOS T-switch of two
+       5 um halves, 1.8 kohm at its weakest corner (ss_hot, VCM = 1.3 V).
      - ``stb_follower`` with VCM forced to 1.3 V, row pm_follower
    * - R2
      - With VDD up and VCORE at 0 the shifter latches keep any state, so the
@@ -206,17 +206,77 @@ shifter when on, at most 0.2 nA in power-down, falling to power-down by
 itself below 0.45 to 0.68 V of VCORE), the reset drive's polarity through the
 inverter, and the replica Cf'.
 
+Review of the changes made while building
+-----------------------------------------
+
+Three changes were made while the first cut was built: an NMOS-only reset
+switch in place of the transmission gate (C8), the pseudo-resistor wells moved
+from the middle node to the driven side (C9), and a DC servo in the
+small-signal benches (C10). A further review found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D-F1
+     - With the wells on the driven side the summing node's diffusion sits
+       in a well at the OTA output, a junction that conducts once the output
+       falls about 0.4 V below inn. A 30 mV burst at tt left the output at
+       the 3.3 V rail 8 ms later, and 4 mV bursts walked the rest level up.
+       The operating-point pull that C9 was meant to cure was an artefact:
+       the kit's hv PMOS has no well-to-substrate element.
+     - high
+     - Wells back on the middle node, as planned. The operating point is
+       left to the benches' servo.
+     - ``overload`` at both polarities, row overload_recovery
+   * - D-F2
+     - The single NMOS switch, gate at 0 V, leaks about 20 pA from the
+       summing node at ff_hot whenever the output clips to VSS, so a loud
+       burst leaves the output 262 mV high.
+     - medium
+     - T-switch: two 5 um halves, the middle held at VCM while open, so the
+       half on the summing node sees no drain voltage (35 fA at ff_hot with
+       the output at 0 V).
+     - ``overload``, row overload_recovery
+   * - D-F3
+     - The charge residue at release is about 1.8 mV at the output against
+       a budget of 1 mV, which leaves little of the offset mean budget.
+     - medium
+     - None yet: the offset row is met with the residue included (mean
+       +- 3 sigma within -0.023 and +0.040 mV), and the budget is the plan's,
+       not the specification's.
+     - ``offset``, row offset, ``wake``, row wake_error
+   * - D-F4
+     - The servo hides the DC level and any large-signal fault from the
+       small-signal rows.
+     - medium
+     - The overload bench runs without a servo. A long post-wake transient
+       to find the real awake level is not built (listed as pending).
+     - ``overload``
+   * - D-F5
+     - The switch is weakest at ss_hot, not ss_cold: 2.26 kohm there for
+       the single device.
+     - low
+     - The T-switch is sized at ss_hot: 1.8 kohm at VCM = 1.3 V, a pole 3.7
+       times above the follower's crossover.
+     - ``stb_follower`` at every corner, row pm_follower
+
+Checked and found sound in that review: the switch's on-resistance at
+ss_cold, the follower's margin at ss_cold and ss_hot, the junction leakage
+of the NMOS switch at 1 V (the replica cancels it), and the servo's effect on
+the small-signal figures (below 1e-4 at the high-pass corner, noiseless).
+
 Changes made after the reviews
 ------------------------------
 
-C8. The reset switch is an NMOS device without its PMOS half. In an n-well at
-VDD the PMOS leaked several pA into the summing node at ff_hot, more than the
-pseudo-resistor carries. With its gate at VDD the NMOS alone gives about
-1.4 kohm at ss_cold and VCM = 1.3 V.
+The reset switch is an NMOS T-switch (D-F2). In an n-well at VDD a PMOS half
+leaked several pA into the summing node at ff_hot, more than the
+pseudo-resistor carries, and a single NMOS leaks once the output clips to VSS.
+The pseudo-resistor's wells are on its middle node, as planned (D-F1).
 
-C9. The pseudo-resistor's wells sit on its driven side (the OTA output, or
-VCM), not on its middle node. On the middle node their leakage to the
-substrate pulled both OTA inputs about 0.5 V below VCM.
-
-These two changes have not had a review of their own yet, and the pending list
-says so.
+The T-switch came out of the last review and has not had a review of its own.
