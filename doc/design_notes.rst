@@ -101,8 +101,16 @@ PMOS half of the reset switch leaked into the summing node
    carries. A single NMOS switch then leaked about 20 pA once the output
    clipped to VSS, with its gate and source both at 0 V, and a 30 mV burst
    left the output 262 mV high at ff_hot. The switch is now an NMOS T-switch
-   whose middle is held at VCM while open: 35 fA with the output at 0 V,
-   1.8 kohm at ss_hot and VCM = 1.3 V, the weakest corner.
+   whose middle is held at VCM while open: 15 fA with the output at 0 V at
+   ff_hot.
+
+T-switch release step
+   With two 5 um halves the output stepped 8 to 36 mV when the reset opened,
+   because the driven side of the feedback switch is the moving OTA output
+   and that of the replica is VCM, so the replica no longer cancelled the
+   charge. The step comes from the half on the summing node, so that half is
+   now 2 um and the driven half 6 um: 4.2 mV at tt, 1.2 mV at ff_hot, and
+   3.0 kohm at ss_hot and VCM = 1.3 V, the weakest corner.
 
 Pseudo-resistor wells moved and moved back
    In an operating point the OTA inputs sat about 0.5 V below VCM, which was

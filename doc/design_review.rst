@@ -25,8 +25,9 @@ First review of the plan
        0.74 MHz inside the reset follower, and a 6 MHz OTA keeps about
        10 degrees of margin.
      - high
-     - OTA GBW held at 1 to 2 MHz. The switch is an NMOS T-switch of two
-       5 um halves, 1.8 kohm at its weakest corner (ss_hot, VCM = 1.3 V).
+     - OTA GBW held at 1 to 2 MHz. The switch is an NMOS T-switch, 3.0 kohm
+       at its weakest corner (ss_hot, VCM = 1.3 V), a pole 2.9 times above
+       the follower's crossover, which still leaves 68 degrees.
      - ``stb_follower`` with VCM forced to 1.3 V, row pm_follower
    * - R2
      - With VDD up and VCORE at 0 the shifter latches keep any state, so the
@@ -262,8 +263,9 @@ small-signal benches (C10). A further review found the following.
      - The switch is weakest at ss_hot, not ss_cold: 2.26 kohm there for
        the single device.
      - low
-     - The T-switch is sized at ss_hot: 1.8 kohm at VCM = 1.3 V, a pole 3.7
-       times above the follower's crossover.
+     - The T-switch is judged at ss_hot: 3.0 kohm at VCM = 1.3 V, a pole 2.9
+       times above the follower's crossover (the plan's budget is 3 times),
+       68 degrees of margin.
      - ``stb_follower`` at every corner, row pm_follower
 
 Checked and found sound in that review: the switch's on-resistance at
@@ -277,6 +279,49 @@ Changes made after the reviews
 The reset switch is an NMOS T-switch (D-F2). In an n-well at VDD a PMOS half
 leaked several pA into the summing node at ff_hot, more than the
 pseudo-resistor carries, and a single NMOS leaks once the output clips to VSS.
-The pseudo-resistor's wells are on its middle node, as planned (D-F1).
+The pseudo-resistor's wells are on its middle node, as planned (D-F1). This
+departs from the plan's CMOS transmission gate, and the switch cell has a VCM
+port for its clamp.
 
-The T-switch came out of the last review and has not had a review of its own.
+Review of the T-switch
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E-F1
+     - With two 5 um halves the output stepped 8 to 36 mV when the reset
+       opened (36 mV at ff_hot with VCM at 0.9 V), because the feedback
+       switch's driven side is the moving OTA output while the replica's is
+       VCM. At vth = 20 mV the output would rest above the threshold.
+     - high
+     - The half on the summing node is 2 um, the driven half 6 um, the
+       dummy 1 um: 4.2 mV at tt and 1.2 mV at ff_hot in the offset bench's
+       nominal run, 68 degrees of follower margin at ss_hot.
+     - ``offset``, row release_residue; ``channel`` at vth = 20 mV
+   * - E-F2
+     - The reset stores about 97 % of the OTA's offset, so 3 mV of OTA offset
+       adds about 10 mV to the release step with the 5 um halves.
+     - low
+     - Scales down with the narrower half; a random term that the offset
+       row's mismatch samples include.
+     - ``offset``, row offset
+   * - E-F3
+     - The switch cell's ports (a, b, rst, rstb, vcm, vss) differ from the
+       plan's transmission gate, so a cell placed from the plan would tie the
+       clamp to VDD.
+     - low
+     - The gain stage is the only user, and its generator wires VCM.
+     - ``spice/gen_gainstage.py``
+
+Checked and found sound: leakage at ff_hot with the driven side at either
+rail (32 to 43 fA, equal on both switches, so the replica cancels it), the
+clamp holding the middle within a microvolt of VCM, the follower's margin at
+ss_hot and tt, and the 5 ns overlap of rst and rstb at the edges, which
+disturbs nothing because the middle already sits at VCM.

@@ -38,10 +38,18 @@ def offset(times, source, output, detect, threshold, logic_high, step_at, ramp_a
     return ((trip - rest) - threshold) / gain, gain
 
 
+def residue(times, output, release_at, step_at):
+    """Output just before the step less the output just before the reset opened."""
+    if not release_at < step_at:
+        raise MeasureError("the reset must open before the step")
+    return interpolate(times, output, step_at - 1e-6) - interpolate(times, output, release_at - 1e-6)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="offset of the channel at the threshold")
     parser.add_argument("--step-us", type=float, required=True)
     parser.add_argument("--ramp-us", type=float, required=True)
+    parser.add_argument("--release-us", type=float, required=True)
     args = parser.parse_args(argv)
     folder = signoff_dir()
     try:
@@ -51,7 +59,9 @@ def main(argv=None):
         common = column(table, "v(vcm)")
         threshold = interpolate(times, threshold_pin, args.ramp_us * 1e-6) - interpolate(
             times, common, args.ramp_us * 1e-6)
-        vos, gain = offset(times, column(table, "v(source)"), column(table, "v(xdut.xafe.out)"),
+        output = column(table, "v(xdut.xafe.out)")
+        step = residue(times, output, args.release_us * 1e-6, args.step_us * 1e-6)
+        vos, gain = offset(times, column(table, "v(source)"), output,
                            column(table, "v(det_in)"), threshold, core_supply(),
                            args.step_us * 1e-6, args.ramp_us * 1e-6)
     except MeasureError as problem:
@@ -59,6 +69,7 @@ def main(argv=None):
         return 1
     emit("vos_in_mv", vos * 1e3)
     emit("gain", gain)
+    emit("residue_mv", step * 1e3)
     return 0
 
 

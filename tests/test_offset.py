@@ -1,6 +1,6 @@
 import pytest
 
-from lwmeas.offset import offset
+from lwmeas.offset import offset, residue
 from lwmeas.waves import MeasureError
 
 HIGH = 1.2
@@ -50,3 +50,13 @@ def test_missing_step_fails():
     times, source, output, detect = record(step=0.0)
     with pytest.raises(MeasureError):
         offset(times, source, output, detect, THRESHOLD, HIGH, 50e-6, 100e-6)
+
+
+def test_residue_of_a_release_step():
+    times = [index * 1e-6 for index in range(101)]
+    output = [1.05 if t < 40e-6 else 1.0542 for t in times]
+    assert residue(times, output, 40e-6, 100e-6) == pytest.approx(0.0042, abs=1e-9)
+    output = [1.05 if t < 40e-6 else 1.0458 for t in times]
+    assert residue(times, output, 40e-6, 100e-6) == pytest.approx(-0.0042, abs=1e-9)
+    with pytest.raises(MeasureError):
+        residue(times, output, 100e-6, 40e-6)
