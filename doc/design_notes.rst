@@ -109,8 +109,12 @@ T-switch release step
    because the driven side of the feedback switch is the moving OTA output
    and that of the replica is VCM, so the replica no longer cancelled the
    charge. The step comes from the half on the summing node, so that half is
-   now 2 um and the driven half 6 um: 4.2 mV at tt, 1.2 mV at ff_hot, and
-   3.0 kohm at ss_hot and VCM = 1.3 V, the weakest corner.
+   now 2 um and the driven half 6 um, with 3.0 kohm at ss_hot and
+   VCM = 1.3 V, the weakest corner. A half-size dummy then overcorrected,
+   because most of that half's charge leaves through the clamped middle: the
+   step grew from 1.8 to 6.7 mV at tt as the dummy grew from 0.5 to 1.5 um.
+   At minimum width the step lies between -3.6 mV (ff_hot) and +3.3 mV
+   (ss_cold), in nominal runs of the offset bench.
 
 Pseudo-resistor wells moved and moved back
    In an operating point the OTA inputs sat about 0.5 V below VCM, which was

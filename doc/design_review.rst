@@ -301,9 +301,10 @@ Review of the T-switch
        switch's driven side is the moving OTA output while the replica's is
        VCM. At vth = 20 mV the output would rest above the threshold.
      - high
-     - The half on the summing node is 2 um, the driven half 6 um, the
-       dummy 1 um: 4.2 mV at tt and 1.2 mV at ff_hot in the offset bench's
-       nominal run, 68 degrees of follower margin at ss_hot.
+     - The half on the summing node is 2 um, the driven half 6 um, and the
+       dummy is at minimum width, because a half-size dummy overcorrected:
+       -3.6 to +3.3 mV over the corners in the offset bench's nominal runs,
+       68 degrees of follower margin at ss_hot.
      - ``offset``, row release_residue; ``channel`` at vth = 20 mV
    * - E-F2
      - The reset stores about 97 % of the OTA's offset, so 3 mV of OTA offset

@@ -29,8 +29,8 @@ C {lab_pin.sym} 620 30 0 1 {name=l9 lab=mid}
 C {lab_pin.sym} 580 60 0 0 {name=l10 lab=rstb}
 C {lab_pin.sym} 620 90 0 1 {name=l11 lab=vcm}
 C {lab_pin.sym} 620 60 0 1 {name=l12 lab=vss}
-T {half-size dummy on b takes back the channel charge that the b half leaves there} -120 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MND l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {dummy at minimum width: most of the b half's charge leaves through the clamped middle, and a half-size dummy overcorrects} -120 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MND l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=b}
 C {lab_pin.sym} -20 260 0 0 {name=l14 lab=rstb}
 C {lab_pin.sym} 20 290 0 1 {name=l15 lab=b}
