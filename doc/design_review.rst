@@ -109,9 +109,13 @@ Second review of the plan
        the pseudo-resistor corner, bounded only from above, can be far below
        1 Hz at tt and cold, so the error lasts seconds.
      - high
-     - None yet. A bias-controlled pseudo-resistor is the planned remedy. The
-       AC bench shows the spread: the corner is below 0.01 Hz at tt.
-     - channel runs with a tone at release, not built yet (listed as pending)
+     - None yet. A pseudo-resistor whose corner a bias holds between about
+       9 and 20 Hz at every corner is the planned remedy: a stored level of
+       0.75 vth decays to vth/4 within the 20 ms recovery budget only above
+       8.7 Hz. It changes the plan, so it is reviewed before it is built.
+     - ``tone`` (a 1 kHz tone at 0.75 vth with its crest at the opening,
+       both signs), row tone_at_release: 29.2 mV at tt against 10 mV, open
+       and listed as pending
    * - S3
      - An overload whose last half-cycle leaves the output below VCM never
        starts the N_HOLD count, so only the pseudo-resistor restores it.
@@ -171,7 +175,7 @@ Review of the changes made for the first build
      - The node is now pulled up by a copy of IREF from VDD and pulled down
        by a weak sink whose gates sit on VCORE, and two inverters on VCORE
        buffer it. With VDD at 0 and VCORE present, bias_ok is low.
-     - ``wake_vdd_dip``, not built yet (listed as pending)
+     - ``wake``, rows wake_vdd_dip and wake_vdd_dip_error
    * - C-F2
      - N_HOLD only acts on residues that keep DET high. A residue below VCM,
        or a positive one that decays below the release point before the

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from lwmeas.recovery import rest_shift
+from lwmeas.recovery import main, rest_shift
 from lwmeas.waves import MeasureError
 
 
@@ -27,3 +29,54 @@ def test_window_outside_the_record_fails():
     times, output = record(0.012)
     with pytest.raises(MeasureError):
         rest_shift(times, output, 290e-6, 2000e-6)
+
+
+def tone_record(offset):
+    """Reset level 1.05 V up to 40 us, then a 1 kHz, 30 mV swing about
+    1.05 V + offset."""
+    times = [index * 1e-6 for index in range(5101)]
+    output = [1.05 if t < 40e-6 else
+              1.05 + offset + 0.03 * math.cos(2 * math.pi * 1e3 * (t - 40e-6)) for t in times]
+    return times, output
+
+
+def test_whole_cycle_window_reads_the_level_of_the_swing():
+    times, output = tone_record(0.03)
+    assert rest_shift(times, output, 40e-6, 5040e-6, 1e-3, 10e-6) == pytest.approx(0.03, abs=2e-4)
+    times, output = tone_record(-0.02)
+    assert rest_shift(times, output, 40e-6, 5040e-6, 1e-3, 10e-6) == pytest.approx(-0.02, abs=2e-4)
+
+
+def test_short_window_reads_the_crest_not_the_level():
+    times, output = tone_record(0.0)
+    assert rest_shift(times, output, 40e-6, 5040e-6, 10e-6) == pytest.approx(0.03, abs=1e-3)
+
+
+def write_table(folder, name, times, output):
+    with open(folder / f"{name}.txt", "w") as handle:
+        handle.write("time v(xdut.xafe.out)\n")
+        for time, value in zip(times, output):
+            handle.write(f"{time:.9e} {value:.9e}\n")
+
+
+def test_main_reads_the_named_table(tmp_path, monkeypatch, capsys):
+    times, output = tone_record(-0.025)
+    write_table(tmp_path, "tone", times, output)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--table", "tone", "--before-us", "40", "--after-us", "5040", "--window-us", "1000", "--window-before-us", "10"]) == 0
+    printed = capsys.readouterr().out.split()
+    assert printed[:2] == ["shift_mv", "="]
+    assert float(printed[2]) == pytest.approx(-25, abs=0.2)
+
+
+def test_main_fails_without_its_table(tmp_path, monkeypatch):
+    times, output = tone_record(0.0)
+    write_table(tmp_path, "overload", times, output)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--table", "tone", "--before-us", "40", "--after-us", "5040"]) == 1
+
+
+def test_main_fails_on_a_garbled_table(tmp_path, monkeypatch):
+    (tmp_path / "tone.txt").write_text("time v(xdut.xafe.out)\n0 1.05\n1e-6 garbled\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--table", "tone", "--before-us", "0", "--after-us", "1"]) == 1
