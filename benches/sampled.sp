@@ -23,9 +23,10 @@ cdet det 0 5f
 * cancels against its sample.
 bprobe frozen 0 v = v(inn) - v(in) - v(inp)
 
+* gmin below the default: with 1e-12 the operating point fails at ff_hot
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e15
+option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15
 noise v(frozen) vmic dec 20 20k 100g
 setplot noise2
 let frozen_in_uvrms = onoise_total * 1e6

@@ -156,3 +156,12 @@ Offset rest point
 Time step at ff_hot in the pd bench
    The transient stopped with "timestep too small" in the bias shifter as EN
    fell with the clock stopped. The pd bench runs with reltol = 3e-4.
+
+Operating point of the sampled bench at ff_hot
+   In the first whole run with the reset switch's dummy at minimum width, the
+   ``sampled`` bench found no operating point at ff_hot (whether the dummy
+   caused it was not run): gmin stepping,
+   source stepping and the transient fallback all failed, so the row had no
+   value. With gmin at 1e-15 instead of the default 1e-12 it converges at
+   every corner (37.3 to 51.8 uVrms, ``signoff sim`` of the bench at each
+   corner).
