@@ -6,7 +6,7 @@ COSIM    := build/cosim/lw_seq_cosim.so
 CONFIG   := signoff/lullwake.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim check-generated channel signoff test check plots clean
+.PHONY: all netlists cosim check-generated channel signoff test check overload-run plots clean
 
 all: netlists cosim check-generated
 
@@ -41,6 +41,11 @@ check: all test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# runs longer than CI allows (about an hour each), whose results the design
+# notes record
+overload-run: all
+	signoff sim long/lullwake_long.toml overload_run
 
 test:
 	$(PYTHON) -m pytest -q tests

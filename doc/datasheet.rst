@@ -102,7 +102,8 @@ Electrical characteristics
 --------------------------
 
 Figures are from the schematic netlists with estimated wire loads, from one
-``signoff run signoff/lullwake.toml`` of this revision. No layout is drawn or
+``signoff run signoff/lullwake.toml`` of the circuits and benches of commit
+2842fac. No layout is drawn or
 extracted yet. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C),
 ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the passives at their
 matching extremes and vth = 40 mV unless stated.
@@ -119,10 +120,10 @@ matching extremes and vth = 40 mV unless stated.
      - Unit
    * - Closed-loop gain at 1 kHz
      - 39.5 to 40.5
-     - 39.94
      - 39.95
-     - 39.91
-     - 39.90
+     - 39.95
+     - 39.92
+     - 39.94
      - dB
    * - Input noise, 100 Hz to 20 kHz
      - 10
@@ -133,10 +134,10 @@ matching extremes and vth = 40 mV unless stated.
      - uVrms
    * - Phase margin, reset follower at VCM = 1.3 V
      - 55
-     - 75.0
-     - 78.9
-     - 72.0
-     - 69.3
+     - 71.9
+     - 75.1
+     - 68.1
+     - 66.7
      - deg
    * - Phase margin, 40 dB loop
      - 55
@@ -154,24 +155,24 @@ matching extremes and vth = 40 mV unless stated.
      - dB
    * - Offset at the threshold, mean + 3 sigma
      - 0.2
-     - 0.030
-     - 0.032
-     - 0.040
-     - 0.033
+     - 0.064
+     - 0.031
+     - 0.039
+     - 0.121
      - mV
    * - Offset at the threshold, mean - 3 sigma
      - -0.2
-     - -0.023
-     - -0.021
-     - -0.012
-     - -0.021
+     - -0.022
+     - -0.041
+     - -0.030
+     - 0.008
      - mV
    * - Noise frozen by the reset, referred to the input (estimate)
      - 66
-     - 44.5
-     - 38.3
-     - 46.4
-     - 52.4
+     - 43.8
+     - 37.3
+     - 45.5
+     - 51.8
      - uVrms
    * - Wake-up, EN to READY with the output settled
      - 20
@@ -182,10 +183,45 @@ matching extremes and vth = 40 mV unless stated.
      - us
    * - Output error at READY
      - +-5
-     - -1.6
-     - -1.6
-     - -0.8
-     - -1.2
+     - -0.75
+     - -2.93
+     - -2.52
+     - 2.85
+     - mV
+   * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven up
+     - +-10
+     - -0.42
+     - 0.21
+     - -1.43
+     - -1.18
+     - mV
+   * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven down
+     - +-10
+     - -0.96
+     - -0.84
+     - -2.66
+     - -2.90
+     - mV
+   * - Output step when the reset opens
+     - +-10
+     - 0.78
+     - 3.34
+     - 2.49
+     - -3.56
+     - mV
+   * - Level stored from a 0.75 vth tone at release, 20 ms on, positive crest (open)
+     - +-10
+     - 29.2
+     - 32.9
+     - 28.3
+     - 7.9
+     - mV
+   * - Level stored from a 0.75 vth tone at release, 20 ms on, negative crest (open)
+     - +-10
+     - -29.2
+     - -25.6
+     - -22.4
+     - -11.2
      - mV
    * - Bias start-up to 1 %
      - 10
@@ -196,39 +232,55 @@ matching extremes and vth = 40 mV unless stated.
      - us
    * - Power-down current, VDD and IREF pins
      - 100
-     - 0.52
-     - 0.38
-     - 0.77
-     - 5.7
+     - 0.53
+     - 0.39
+     - 0.79
+     - 5.76
      - nA
    * - Core-supply current in power-down
      - reported
      - 0.68
      - 0.03
      - 0.58
-     - 41
+     - 41.48
      - nA
 
 The frozen noise is a random offset at each wake-up, estimated from a .noise
-run of the reset follower (``sampled`` bench, ``signoff sim`` at each corner);
-ngspice's devices are silent in transient, so no transient shows it.
+run of the reset follower (``sampled`` bench); ngspice's devices are silent
+in transient, so no transient shows it.
 
 The active current from VDD is 114 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF 8 us late, IREF absent and a 20 us VDD dip behave as
 the sequencer intends at every corner (rows of ``signoff/lullwake.toml``).
 
-The pseudo-resistors' high-pass corner is not bounded from below: at tt it
-lies below 0.01 Hz (AC run of an earlier netlist). With the reset open the
-summing nodes are held only by the pseudo-resistors, and the output's level
-over tens of milliseconds after wake-up has not been simulated yet. The
-sequencer's N_HOLD reset catches only a shift upwards. Both are listed as
-open.
+A 100 Hz tone at 2.5 times the threshold holds DET high for about 3.7 ms of
+each cycle, well short of N_HOLD (16.4 ms): WAKE follows the tone, READY
+stays high, and a 5 kHz burst at twice the threshold 1 ms after the tone is
+caught, at every corner (``burst`` bench, row burst_100hz).
 
 After three cycles of a 30 mV, 1 kHz burst that drives the output to both
-rails, the rest level returns to within 4.4 mV of its level before the burst
+rails, the rest level returns to within 2.9 mV of its level before the burst
 in 2 ms at every corner, for either sign of the last half-cycle (``overload``
 bench, row overload_recovery).
+
+After the plan's overload case, 50 ms of a 30 mV, 1 kHz burst with the
+sequencer in the loop, the rest level 20 ms later is within 3.1 mV of its
+level before at tt and ss_cold, 7.1 mV at ff_hot, and 26.6 mV below it at
+ss_hot, for either sign of the last half-cycle (``make overload-run``, one
+run at each corner outside CI, listed as open). The clipped output averages
+0.2 to 0.4 V above VCM during the burst, the pseudo-resistors carry that
+into Cf, and the level left below VCM decays only through them.
+
+Known limitation: sound present when the reset opens is stored on Cin. A
+1 kHz tone at 0.75 times the threshold with its crest at the opening leaves
+the output swinging about a level 22 to 33 mV from VCM at tt, ss_cold and
+ss_hot 20 ms later, and 8 to 11 mV at ff_hot (``tone`` bench, row
+tone_at_release, open). Only the pseudo-resistors let that level go, and
+their high-pass corner is not bounded from below: at tt it lies below
+0.01 Hz (AC run of an earlier netlist). While it lasts, which is longer than
+the 20 ms recovery budget, a stored level of that size moves the effective
+threshold by up to 0.75 times vth in either direction.
 
 Curves
 ------

@@ -116,6 +116,22 @@ T-switch release step
    At minimum width the step lies between -3.6 mV (ff_hot) and +3.3 mV
    (ss_cold), in nominal runs of the offset bench.
 
+Overload run of the budget
+   After 50 ms of a 30 mV, 1 kHz burst with the sequencer in the loop, the
+   rest level 20 ms later is -26.6 and -26.1 mV from the level before at
+   ss_hot (output last driven down and up), against 10 mV; -3.1 and -1.7 mV
+   at tt, -0.8 and 0.0 mV at ss_cold, -7.1 and -6.8 mV at ff_hot
+   (``make overload-run``, one run at each corner; its first measurement
+   read the window before the burst outside the record, so the same tables
+   were measured again once the window was set to 50 us). The clipped output
+   averages 0.2 to 0.4 V above VCM during the burst, because the rails are
+   not symmetric about VCM, and the pseudo-resistor carries that into Cf.
+   The level left is below VCM, so DET stays low and N_HOLD never counts; at
+   ss_hot it decays with a time constant of about 200 ms, at ff_hot of about
+   15 ms. Not fixed: the bounded pseudo-resistor corner of the tone entry
+   below, or a low-side detector that also starts the N_HOLD count, changes
+   the plan (design review S3).
+
 Pseudo-resistor wells moved and moved back
    In an operating point the OTA inputs sat about 0.5 V below VCM, which was
    taken for the wells' leakage to the substrate, and the wells were moved to

@@ -103,7 +103,10 @@ Second review of the plan
      - high
      - N_HOLD = 16384 clocks (16.4 ms), longer than a half-cycle at 100 Hz
        and still inside the 20 ms recovery.
-     - a 100 Hz burst in the channel bench is not built yet (listed as pending)
+     - ``burst`` (one cycle of 100 Hz at 2.5 vth, then a 5 kHz burst at
+       2 vth, sequencer in the loop), row burst_100hz: no wrong decision at
+       any corner. A copy with N_HOLD = 2048 gives 2 wrong decisions at tt
+       (``signoff sim`` of the bench, run once outside CI)
    * - S2
      - A tone present when the reset opens is stored on Cin as an offset, and
        the pseudo-resistor corner, bounded only from above, can be far below
@@ -120,10 +123,14 @@ Second review of the plan
      - An overload whose last half-cycle leaves the output below VCM never
        starts the N_HOLD count, so only the pseudo-resistor restores it.
      - medium
-     - None yet. A low-side detector or a re-reset after DET activity is the
-       planned remedy (see C-F2).
-     - overload run at ss_cold with both final polarities, not built yet
-       (listed as pending)
+     - None yet. A pseudo-resistor corner bounded from below (S2), or a
+       low-side detector that also starts the N_HOLD count (see C-F2); each
+       changes the plan and is reviewed before it is built.
+     - ``overload`` (three cycles, both final polarities, every corner),
+       row overload_recovery: met, 2.9 mV at worst. ``make overload-run``
+       (50 ms burst, both final polarities, every corner, outside CI): both
+       polarities leave about -26 mV at ss_hot 20 ms on, against 10 mV,
+       open and listed as pending
    * - S4
      - READY high, the hub stops CLK, lowers EN, restarts later. The flops
        still hold the listening state, so READY is high while the amplifier
@@ -182,7 +189,7 @@ Review of the changes made for the first build
        count ends, is left to the pseudo-resistor.
      - medium
      - None yet, the same remedy as S3.
-     - the overload run, not built yet
+     - ``make overload-run``: misses at ss_hot (S3), open and listed
    * - C-F3
      - The reference of the wake figure, an operating point of an awake copy
        with the reset open, is set by leakage into the summing nodes and does
