@@ -122,8 +122,10 @@ Overload run of the budget
    ss_hot (output last driven down and up), against 10 mV; -3.1 and -1.7 mV
    at tt, -0.8 and 0.0 mV at ss_cold, -7.1 and -6.8 mV at ff_hot
    (``make overload-run``, one run at each corner; its first measurement
-   read the window before the burst outside the record, so the same tables
-   were measured again once the window was set to 50 us). The clipped output
+   read the window before the burst outside the record, because that window
+   took the 1 ms length of the window after it, so the same tables were
+   measured again once it was set to 50 us; the two windows now have
+   separate defaults). The clipped output
    averages 0.2 to 0.4 V above VCM during the burst, because the rails are
    not symmetric about VCM, and the pseudo-resistor carries that into Cf.
    The level left is below VCM, so DET stays low and N_HOLD never counts; at

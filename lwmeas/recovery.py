@@ -5,15 +5,12 @@ cycles of a tone gives the level about which the output swings."""
 import argparse
 import sys
 
-from lwmeas.wake import mean
-from lwmeas.waves import MeasureError, column, emit, read_table, signoff_dir
+from lwmeas.waves import MeasureError, column, emit, mean, read_table, signoff_dir
 
 
-def rest_shift(times, output, before, after, window=50e-6, window_before=None):
+def rest_shift(times, output, before, after, window=50e-6, window_before=50e-6):
     """Mean output over `window` ending at `after`, less the mean over
-    `window_before` (by default `window`) ending at `before`."""
-    if window_before is None:
-        window_before = window
+    `window_before` ending at `before`."""
     if not before < after:
         raise MeasureError("the level after the event must be read after the one before")
     return (mean(times, output, after - window, after)
@@ -25,11 +22,9 @@ def main(argv=None):
     parser.add_argument("--before-us", type=float, required=True)
     parser.add_argument("--after-us", type=float, required=True)
     parser.add_argument("--window-us", type=float, default=50, help="averaging window after the event")
-    parser.add_argument("--window-before-us", type=float, help="averaging window before it (default: the same)")
+    parser.add_argument("--window-before-us", type=float, default=50, help="averaging window before it")
     parser.add_argument("--table", default="overload", help="name of the deck's table, without .txt")
     args = parser.parse_args(argv)
-    if args.window_before_us is None:
-        args.window_before_us = args.window_us
     if not (args.window_us > 0 and args.window_before_us > 0):
         parser.error("a window must be longer than zero")
     folder = signoff_dir()

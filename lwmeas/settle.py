@@ -3,8 +3,7 @@
 import os
 import sys
 
-from lwmeas.wake import mean
-from lwmeas.waves import MeasureError, column, crossings, emit, read_table, signoff_dir
+from lwmeas.waves import MeasureError, column, crossings, emit, mean, read_table, signoff_dir
 
 SIGNALS = ("i(vpsense)", "i(vnsense)", "v(vcm)")
 

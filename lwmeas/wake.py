@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from lwmeas.waves import (MeasureError, column, core_supply, crossings, emit, interpolate,
+from lwmeas.waves import (MeasureError, column, core_supply, crossings, emit, interpolate, mean,
                           read_table, signoff_dir)
 
 
@@ -57,17 +57,6 @@ def rises(times, values, logic_high):
     if len(times) != len(values):
         raise MeasureError("vectors of unequal length")
     return len(crossings(times, values, logic_high / 2, +1))
-
-
-def mean(times, values, start, stop):
-    """Mean of a waveform over [start, stop], trapezoidal."""
-    if stop <= start or start < times[0] or stop > times[-1]:
-        raise MeasureError("averaging window outside the record")
-    points = [(start, interpolate(times, values, start))]
-    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
-    points.append((stop, interpolate(times, values, stop)))
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (stop - start)
 
 
 def active_current(times, supply_current, start, stop):

@@ -91,6 +91,17 @@ def interpolate(xs, ys, x):
     return ys[-1]
 
 
+def mean(times, values, start, stop):
+    """Mean of a waveform over [start, stop], trapezoidal."""
+    if stop <= start or start < times[0] or stop > times[-1]:
+        raise MeasureError("averaging window outside the record")
+    points = [(start, interpolate(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, interpolate(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def crossings(xs, ys, level, direction):
     """Times where ys crosses level, rising (+1) or falling (-1), interpolated."""
     found = []

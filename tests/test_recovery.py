@@ -49,7 +49,7 @@ def test_whole_cycle_window_reads_the_level_of_the_swing():
 
 def test_short_window_reads_the_crest_not_the_level():
     times, output = tone_record(0.0)
-    assert rest_shift(times, output, 40e-6, 5040e-6, 10e-6) == pytest.approx(0.03, abs=1e-3)
+    assert rest_shift(times, output, 40e-6, 5040e-6, 10e-6, 10e-6) == pytest.approx(0.03, abs=1e-3)
 
 
 def write_table(folder, name, times, output):
