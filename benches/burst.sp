@@ -8,16 +8,8 @@ whole macro: a low-pitched tone above the threshold, then a short burst
 * channel bench
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
-vclk clock 0 pulse(0 {vcore} 0.5u 2n 2n 0.498u 1u)
-rclk clock clk 50
-vrstn reset 0 pwl(0 0 2u 0 2.002u {vcore})
-rrstn reset rst_n 50
-ven enable 0 pwl(0 0 20.52u 0 20.522u {vcore})
-ren enable en 50
-iref vdd hub pwl(0 0 20.52u 0 20.72u 1u)
-rhub vdd hub 100meg
-chub vdd hub 1p
-viref irefp hub 0
+xhub clk rst_n en tb_hub
+xiref irefp vdd tb_iref_switched
 
 * microphone: one cycle of 100 hz at 2.5 times the threshold referred to the
 * input (1 mV peak at vth = 40 mV), which holds DET high for about 3.7 ms; then three cycles of 5 khz at twice the threshold, which a rest

@@ -10,18 +10,10 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
 
 * hub: clock, reset and enable behind 50 ohm, enable launched just after a clock edge
-vclk clock 0 pulse(0 {vcore} 0.5u 2n 2n 0.498u 1u)
-rclk clock clk 50
-vrstn reset 0 pwl(0 0 2u 0 2.002u {vcore})
-rrstn reset rst_n 50
-ven enable 0 pwl(0 0 20.52u 0 20.522u {vcore})
-ren enable en 50
+xhub clk rst_n en tb_hub
 
 * hub's reference current, switched on over 200 ns from the enable edge
-iref vdd hub pwl(0 0 20.52u 0 20.72u 1u)
-rhub vdd hub 100meg
-chub vdd hub 1p
-viref irefp hub 0
+xiref irefp vdd tb_iref_switched
 
 * microphone: 5 khz bursts of three cycles, twice and half the threshold
 * referred to the input; the marker is +1 during bursts above, -1 below

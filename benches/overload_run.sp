@@ -8,16 +8,8 @@ overload run of the budget: 50 ms of a 30 mV burst, recovery 20 ms after it
 * channel bench, with the sequencer in the loop so that N_HOLD can act
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
-vclk clock 0 pulse(0 {vcore} 0.5u 2n 2n 0.498u 1u)
-rclk clock clk 50
-vrstn reset 0 pwl(0 0 2u 0 2.002u {vcore})
-rrstn reset rst_n 50
-ven enable 0 pwl(0 0 20.52u 0 20.522u {vcore})
-ren enable en 50
-iref vdd hub pwl(0 0 20.52u 0 20.72u 1u)
-rhub vdd hub 100meg
-chub vdd hub 1p
-viref irefp hub 0
+xhub clk rst_n en tb_hub
+xiref irefp vdd tb_iref_switched
 
 * microphone: 50 cycles of 1 khz at 30 mV peak from 400 us to 50.4 ms, which
 * drive the output to both rails; polarity sets the sign of the last

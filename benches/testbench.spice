@@ -14,6 +14,26 @@ chub vdd hub 1p
 viref irefp hub 0
 .ends tb_iref_steady
 
+* hub's reference current, switched on over 200 ns from the enable edge of
+* tb_hub, with the same 100 Mohm and 1 pF
+.subckt tb_iref_switched irefp vdd
+iref vdd hub pwl(0 0 20.52u 0 20.72u 1u)
+rhub vdd hub 100meg
+chub vdd hub 1p
+viref irefp hub 0
+.ends tb_iref_switched
+
+* hub's control pins behind 50 ohm with 2 ns edges: the 1 mhz clock, reset
+* released at 2 us, and enable raised at 20.52 us, just after a clock edge
+.subckt tb_hub clk rst_n en
+vclk clock 0 pulse(0 {vcore} 0.5u 2n 2n 0.498u 1u)
+rclk clock clk 50
+vrstn reset 0 pwl(0 0 2u 0 2.002u {vcore})
+rrstn reset rst_n 50
+ven enable 0 pwl(0 0 20.52u 0 20.522u {vcore})
+ren enable en 50
+.ends tb_hub
+
 * hub's threshold source, referred to the vcm pin behind 10 kohm
 .subckt tb_threshold vth vcm
 vth source vcm {vth}
@@ -30,6 +50,24 @@ rrst drive_rst seq_amp_rst 50
 rready seq_ready 0 50
 rwake seq_wake 0 50
 .ends tb_awake
+
+* controls for benches without a clock that open the reset once: the bias
+* enabled at 3 us and the reset opened at 40 us, as the sequencer's outputs
+* behind 50 ohm, driving the macro's own output cells; the hub's pins held low
+* and the macro's outputs to the sequencer loaded
+.subckt tb_release seq_bias_en seq_amp_rst seq_ready seq_wake clk rst_n en det_in bias_ok_in
+vbias drive_bias 0 pwl(0 0 3u 0 3.002u {vcore})
+rbias drive_bias seq_bias_en 50
+vrst drive_rst 0 pwl(0 0 2u {vcore} 40u {vcore} 40.002u 0)
+rrst drive_rst seq_amp_rst 50
+rready seq_ready 0 50
+rwake seq_wake 0 50
+rclk clk 0 50
+rrstn rst_n 0 50
+ren en 0 50
+cdet det_in 0 5f
+cok bias_ok_in 0 5f
+.ends tb_release
 
 * the sequencer as its verilator model, between bridges; the macro's own
 * output and input cells (in lw_listener) give the real edges

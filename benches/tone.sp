@@ -9,18 +9,8 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
 
 * no clock: the bias is enabled at 3 us and the reset opened at 40 us by
-* bench sources through the macro's own output cells, as in the overload bench
-vbias drive_bias 0 pwl(0 0 3u 0 3.002u {vcore})
-rbias drive_bias seq_bias_en 50
-vrst drive_rst 0 pwl(0 0 2u {vcore} 40u {vcore} 40.002u 0)
-rrst drive_rst seq_amp_rst 50
-rready seq_ready 0 50
-rwake seq_wake 0 50
-rclk clk 0 50
-rrstn rst_n 0 50
-ren en 0 50
-cdet det_in 0 5f
-cok bias_ok_in 0 5f
+* bench sources through the macro's own output cells (tb_release)
+xrelease seq_bias_en seq_amp_rst seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
 
 xiref irefp vdd tb_iref_steady
 xvth vth vcm tb_threshold

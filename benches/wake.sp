@@ -12,12 +12,7 @@ vdd vdd 0 pwl(0 0 2u {vdd} 100u {vdd} 101u {vdd*(1-dip)} 121u {vdd*(1-dip)} 122u
 vcore vcore 0 pwl(0 0 2u {vcore})
 
 * hub: clock, reset and enable behind 50 ohm, enable launched just after a clock edge
-vclk clock 0 pulse(0 {vcore} 0.5u 2n 2n 0.498u 1u)
-rclk clock clk 50
-vrstn reset 0 pwl(0 0 2u 0 2.002u {vcore})
-rrstn reset rst_n 50
-ven enable 0 pwl(0 0 20.52u 0 20.522u {vcore})
-ren enable en 50
+xhub clk rst_n en tb_hub
 
 * hub's reference current, switched on over 200 ns from the enable edge (or
 * iref_delay later, or never), and collapsing with vdd as the hub's would
