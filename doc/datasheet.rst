@@ -267,8 +267,8 @@ bench, row overload_recovery).
 After the plan's overload case, 50 ms of a 30 mV, 1 kHz burst with the
 sequencer in the loop, the rest level 20 ms later is within 3.1 mV of its
 level before at tt and ss_cold, 7.1 mV at ff_hot, and 26.6 mV below it at
-ss_hot, for either sign of the last half-cycle (``make overload-run``, one
-run at each corner outside CI, listed as open). The clipped output averages
+ss_hot, for either sign of the last half-cycle (``make overload-run``,
+schematic, one run at each corner outside CI, listed as open). The clipped output averages
 0.2 to 0.4 V above VCM during the burst, the pseudo-resistors carry that
 into Cf, and the level left below VCM decays only through them.
 
@@ -277,9 +277,10 @@ Known limitation: sound present when the reset opens is stored on Cin. A
 the output swinging about a level 22 to 33 mV from VCM at tt, ss_cold and
 ss_hot 20 ms later, and 8 to 11 mV at ff_hot (``tone`` bench, row
 tone_at_release, open). Only the pseudo-resistors let that level go, and
-their high-pass corner is not bounded from below: at tt it lies below
-0.01 Hz (AC run of an earlier netlist). While it lasts, which is longer than
-the 20 ms recovery budget, a stored level of that size moves the effective
+their high-pass corner is not bounded from below: at tt the stored level
+falls from 30.4 to 29.2 mV between 5 and 20 ms after release, a time
+constant of about 0.4 s (``tone`` at tt, schematic, ``signoff sim`` records of
+5 and 20 ms). While it lasts, a stored level of that size moves the effective
 threshold by up to 0.75 times vth in either direction.
 
 Curves

@@ -121,18 +121,30 @@ Overload run of the budget
    rest level 20 ms later is -26.6 and -26.1 mV from the level before at
    ss_hot (output last driven down and up), against 10 mV; -3.1 and -1.7 mV
    at tt, -0.8 and 0.0 mV at ss_cold, -7.1 and -6.8 mV at ff_hot
-   (``make overload-run``, one run at each corner; its first measurement
-   read the window before the burst outside the record, because that window
-   took the 1 ms length of the window after it, so the same tables were
-   measured again once it was set to 50 us; the two windows now have
-   separate defaults). The clipped output
-   averages 0.2 to 0.4 V above VCM during the burst, because the rails are
-   not symmetric about VCM, and the pseudo-resistor carries that into Cf.
-   The level left is below VCM, so DET stays low and N_HOLD never counts; at
-   ss_hot it decays with a time constant of about 200 ms, at ff_hot of about
-   15 ms. Not fixed: the bounded pseudo-resistor corner of the tone entry
-   below, or a low-side detector that also starts the N_HOLD count, changes
+   (``make overload-run``, schematic, one run at each corner; its first
+   measurement read the window before the burst outside the record, because
+   that window took the 1 ms length of the window after it, so the same
+   tables were measured again once it was set to 50 us; the two windows now
+   have separate defaults). The clipped output averages 0.2 to 0.4 V above
+   VCM during the burst, because the rails are not symmetric about VCM, and
+   the pseudo-resistor carries that into Cf. The level left is below VCM, so
+   DET stays low and N_HOLD never counts; from 2 ms to 20 ms after the burst
+   it decays with a time constant of about 200 ms at ss_hot and about 13 ms
+   at ff_hot. Not fixed: the bounded pseudo-resistor corner of the next
+   entry, or a low-side detector that also starts the N_HOLD count, changes
    the plan (design review S3).
+
+Tone stored at release
+   With a 1 kHz tone of 0.3 mV peak (0.75 times the threshold referred to
+   the input) at its crest when the reset opens, the output swings about a
+   level away from VCM that keeps the crest's sign: 30.4 mV at tt 5 ms after
+   release and 29.2 mV 20 ms after it, a time constant of about 0.4 s
+   (``tone`` at tt, 5 ms and 20 ms records, schematic). 20 ms after release
+   the whole run gives 22 to 33 mV at tt, ss_cold and ss_hot and 7.9 to
+   11.2 mV at ff_hot, against 10 mV. Cin keeps the tone's value at the
+   opening, and only the pseudo-resistor lets it go. Not fixed: the remedy,
+   a pseudo-resistor whose corner a bias holds between about 9 and 20 Hz at
+   every corner, changes the plan (design review S2). The row stays open.
 
 Pseudo-resistor wells moved and moved back
    In an operating point the OTA inputs sat about 0.5 V below VCM, which was

@@ -117,8 +117,8 @@ Second review of the plan
        0.75 vth decays to vth/4 within the 20 ms recovery budget only above
        8.7 Hz. It changes the plan, so it is reviewed before it is built.
      - ``tone`` (a 1 kHz tone at 0.75 vth with its crest at the opening,
-       both signs), row tone_at_release: 29.2 mV at tt against 10 mV, open
-       and listed as pending
+       both signs), row tone_at_release: 29.2 mV at tt and 32.9 mV at
+       ss_cold against 10 mV, open and listed as pending
    * - S3
      - An overload whose last half-cycle leaves the output below VCM never
        starts the N_HOLD count, so only the pseudo-resistor restores it.
