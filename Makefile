@@ -4,9 +4,10 @@ CELLS    := lw_bias lw_pdsw lw_ota lw_pseudores lw_rstsw lw_comp lw_ls
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/cosim/lw_seq_cosim.so
 CONFIG   := signoff/lullwake.toml
+DRAWN    := signoff/lw_ota.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim check-generated channel signoff test check overload-run plots clean
+.PHONY: all netlists cosim check-generated channel signoff test check overload-run crossings records plots clean
 
 all: netlists cosim check-generated
 
@@ -34,12 +35,14 @@ channel: all
 	signoff sim $(CONFIG) channel --corner tt
 
 signoff: all
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
 # the command that continuous integration runs
 check: all test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
 # runs longer than CI allows (about an hour each), whose results the design
@@ -47,11 +50,44 @@ check: all test
 overload-run: all
 	signoff sim long/lullwake_long.toml overload_run
 
+# each block's shortest bench once at the crossings of the ranges, whose
+# results the design notes record
+CROSSINGS := ff_cold ff_hot_low ss_high_core_low ss_passives_bcs ff_passives_wcs
+SHORTEST  := ota_ol ac stb_follower stb_loop startup pd wake
+
+crossings: all
+	@for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
+	  signoff sim long/lullwake_crossings.toml $$bench --corner $$corner; done; done
+
+# the model's long records, from the parameters that the model bench fitted
+# at each corner of the last run
+records:
+	$(PYTHON) -m lwmodel.records false-trigger
+	$(PYTHON) -m lwmodel.records detection
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/plots/layout.png
 
 clean:
 	rm -rf build
+
+# the drawn OTA, built by the kit's PCells through KLayout's own python
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS        := build/gds/lw_ota.gds
+
+.PHONY: gds rules
+all: gds
+check: rules
+
+gds: $(GDS)
+
+$(GDS): layout/lw_ota.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/lw_ota.py $@
+
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)

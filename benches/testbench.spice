@@ -23,10 +23,13 @@ chub vdd hub 1p
 viref irefp hub 0
 .ends tb_iref_switched
 
-* hub's control pins behind 50 ohm with 2 ns edges: the 1 mhz clock, reset
-* released at 2 us, and enable raised at 20.52 us, just after a clock edge
+* hub's control pins behind 50 ohm: the 1 mhz clock, reset released at 2 us,
+* and enable raised at 20.52 us, just after a clock edge. The clock's edges
+* are tanh-shaped, 2.3 ns from 10 to 90 %, because the corners of a trapezoid
+* are breakpoints that cut the time step at every edge, which made the long
+* benches 2.6 times slower.
 .subckt tb_hub clk rst_n en
-vclk clock 0 pulse(0 {vcore} 0.5u 2n 2n 0.498u 1u)
+bclk clock 0 v = {vcore}/2 * (1 + tanh(150 * sin(6.283185e6 * (time - 0.5u))))
 rclk clock clk 50
 vrstn reset 0 pwl(0 0 2u 0 2.002u {vcore})
 rrstn reset rst_n 50
@@ -71,12 +74,12 @@ cok bias_ok_in 0 5f
 
 * the sequencer as its verilator model, between bridges; the macro's own
 * output and input cells (in lw_listener) give the real edges
-.subckt tb_sequencer clk rst_n en det bias_ok bias_en amp_rst ready wake vcore
+.subckt tb_sequencer clk rst_n en det bias_ok bias_en amp_rst fast ready wake vcore
 aadc [clk rst_n en det bias_ok] [dclk drst_n den ddet dbias_ok] adc_in
 .model adc_in adc_bridge(in_low={0.4*vcore} in_high={0.6*vcore})
-aseq [dclk drst_n den ddet dbias_ok] [dbias_en damp_rst dready dwake] null sequencer
+aseq [dclk drst_n den ddet dbias_ok] [dbias_en damp_rst dfast dready dwake] null sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/lw_seq_cosim.so"
-adac [dbias_en damp_rst dready dwake] [bias_en amp_rst ready wake] dac_out
+adac [dbias_en damp_rst dfast dready dwake] [bias_en amp_rst fast ready wake] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vcore} t_rise=0.2n t_fall=0.2n)
 .ends tb_sequencer
 

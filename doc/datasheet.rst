@@ -74,7 +74,13 @@ rises once a mirrored copy of it exceeds 0.14 to 0.46 uA. After two
 synchroniser clocks the sequencer holds the reset for N_RST = 8 clocks, opens
 it, and raises READY N_SETTLE = 3 clocks later. If bias_ok falls while the
 channel is on, READY falls and the reset closes until the count has run
-again. If DET stays high for N_HOLD = 16384 clocks, the reset runs again.
+again.
+
+The sequencer raises FAST for N_FAST = 8192 clocks from each release of the
+reset, and again whenever DET has stayed high for N_HOLD = 16384 clocks,
+while READY stays high and the reset stays open. FAST is meant to select a
+faster setting of the pseudo-resistors. That setting is not in the macro yet,
+so FAST drives nothing, and a DET held high no longer re-runs the reset.
 
 EN or RST_N low clears every sequencer flop at once, so the channel drops to
 power-down with the clock stopped. With VCORE absent the level shifters fall
@@ -96,17 +102,21 @@ The sequencer's parameters:
      - clocks from the reset opening to READY
    * - N_HOLD
      - 16384
-     - clocks of DET high that re-run the reset
+     - clocks of DET high that raise FAST
+   * - N_FAST
+     - 8192
+     - clocks of FAST after a release or a hold
 
 Electrical characteristics
 --------------------------
 
-Figures are from the schematic netlists with estimated wire loads, from one
-``signoff run signoff/lullwake.toml`` of the circuits and benches of commit
-2842fac. No layout is drawn or
-extracted yet. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C),
-ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the passives at their
-matching extremes and vth = 40 mV unless stated.
+Figures are from one ``signoff run signoff/lullwake.toml`` of the circuits
+and benches as committed, with every block simulated from its schematic
+netlist except the OTA, which is simulated from its extracted layout
+(capacitance only). The model's row is from ``signoff sim`` runs of the model
+bench at each corner on the same circuits. The corners are tt (3.3 V, 27 C),
+ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with
+the passives at their matching extremes and vth = 40 mV unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -120,108 +130,101 @@ matching extremes and vth = 40 mV unless stated.
      - Unit
    * - Closed-loop gain at 1 kHz
      - 39.5 to 40.5
-     - 39.95
-     - 39.95
-     - 39.92
-     - 39.94
+     - 39.87
+     - 39.88
+     - 39.85
+     - 39.86
      - dB
    * - Input noise, 100 Hz to 20 kHz
      - 10
-     - 3.66
-     - 3.08
-     - 4.33
-     - 4.50
+     - 3.63
+     - 3.06
+     - 4.31
+     - 4.48
      - uVrms
    * - Phase margin, reset follower at VCM = 1.3 V
      - 55
-     - 71.9
-     - 75.1
-     - 68.1
+     - 70.3
+     - 73.3
      - 66.7
+     - 65.2
      - deg
    * - Phase margin, 40 dB loop
      - 55
-     - 90.1
-     - 90.2
-     - 90.1
-     - 90.0
+     - 90.6
+     - 90.6
+     - 90.5
+     - 90.5
      - deg
-   * - OTA open-loop DC gain
+   * - OTA open-loop DC gain, in the channel
      - 80
      - 122.8
      - 123.2
-     - 120.2
-     - 119.1
+     - 120.3
+     - 119.3
      - dB
-   * - Offset at the threshold, mean + 3 sigma
+   * - Offset at the threshold, worst of mean +- 3 sigma
      - 0.2
-     - 0.064
-     - 0.031
-     - 0.039
-     - 0.121
-     - mV
-   * - Offset at the threshold, mean - 3 sigma
-     - -0.2
-     - -0.022
-     - -0.041
-     - -0.030
-     - 0.008
+     - 0.099
+     - 0.054
+     - 0.060
+     - 0.171
      - mV
    * - Noise frozen by the reset, referred to the input (estimate)
      - 66
-     - 43.8
-     - 37.3
-     - 45.5
-     - 51.8
+     - 44.6
+     - 38.0
+     - 46.4
+     - 53.0
      - uVrms
    * - Wake-up, EN to READY with the output settled
      - 20
-     - 14.98
-     - 14.98
-     - 14.98
-     - 14.98
+     - 15.11
+     - 15.03
+     - 15.13
+     - 16.43
      - us
    * - Output error at READY
      - +-5
-     - -0.75
-     - -2.93
-     - -2.52
-     - 2.85
+     - 0.80
+     - -2.04
+     - -1.74
+     - 5.36
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven up
      - +-10
-     - -0.42
-     - 0.21
-     - -1.43
-     - -1.18
+     - -2.77
+     - -2.15
+     - -2.92
+     - -3.96
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven down
      - +-10
-     - -0.96
-     - -0.84
-     - -2.66
-     - -2.90
+     - -3.83
+     - -3.09
+     - -3.96
+     - -5.14
      - mV
    * - Output step when the reset opens
      - +-10
-     - 0.78
-     - 3.34
-     - 2.49
-     - -3.56
+     - -0.99
+     - 2.35
+     - 1.72
+     - -6.21
      - mV
    * - Level stored from a 0.75 vth tone at release, 20 ms on, positive crest (open)
      - +-10
-     - 29.2
-     - 32.9
-     - 28.3
-     - 7.9
+     - 18.3
+     - 22.2
+     - 18.4
+     - 1.5
      - mV
    * - Level stored from a 0.75 vth tone at release, 20 ms on, negative crest (open)
      - +-10
-     - -29.2
-     - -25.6
-     - -22.4
-     - -11.2
+     - -40.4
+     - -36.1
+     - -32.2
+     - -17.8
      - mV
    * - Bias start-up to 1 %
      - 10
@@ -232,10 +235,10 @@ matching extremes and vth = 40 mV unless stated.
      - us
    * - Power-down current, VDD and IREF pins
      - 100
-     - 0.53
-     - 0.39
-     - 0.79
-     - 5.76
+     - 0.62
+     - 0.48
+     - 0.91
+     - 3.84
      - nA
    * - Core-supply current in power-down
      - reported
@@ -244,6 +247,13 @@ matching extremes and vth = 40 mV unless stated.
      - 0.58
      - 41.48
      - nA
+   * - Model against transistors, integrated input noise
+     - +-1.5
+     - -0.11
+     - -0.16
+     - -0.15
+     - -0.06
+     - dB
 
 The frozen noise is a random offset at each wake-up, estimated from a .noise
 run of the reset follower (``sampled`` bench); ngspice's devices are silent
@@ -253,56 +263,102 @@ The active current from VDD is 114 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF 8 us late, IREF absent and a 20 us VDD dip behave as
 the sequencer intends at every corner (rows of ``signoff/lullwake.toml``).
+With the extracted OTA the output is still 5.4 mV from its level when READY
+rises at ff_hot, in each of those cases, against 5 mV; it settles with a time
+constant of about 16 us (open).
 
 A 100 Hz tone at 2.5 times the threshold holds DET high for about 3.7 ms of
-each cycle, well short of N_HOLD (16.4 ms): WAKE follows the tone, READY
-stays high, and a 5 kHz burst at twice the threshold 1 ms after the tone is
-caught, at every corner (``burst`` bench, row burst_100hz).
+each cycle: WAKE follows the tone, READY stays high, and a 5 kHz burst at
+twice the threshold 1 ms after the tone is caught, at every corner
+(``burst`` bench, row burst_100hz).
 
 After three cycles of a 30 mV, 1 kHz burst that drives the output to both
-rails, the rest level returns to within 2.9 mV of its level before the burst
+rails, the rest level returns to within 5.2 mV of its level before the burst
 in 2 ms at every corner, for either sign of the last half-cycle (``overload``
 bench, row overload_recovery).
 
 After the plan's overload case, 50 ms of a 30 mV, 1 kHz burst with the
-sequencer in the loop, the rest level 20 ms later is within 3.1 mV of its
+sequencer in the loop, the rest level 20 ms later was within 3.1 mV of its
 level before at tt and ss_cold, 7.1 mV at ff_hot, and 26.6 mV below it at
-ss_hot, for either sign of the last half-cycle (``make overload-run``,
-schematic, one run at each corner outside CI, listed as open). The clipped output averages
-0.2 to 0.4 V above VCM during the burst, the pseudo-resistors carry that
-into Cf, and the level left below VCM decays only through them.
+ss_hot, for either sign of the last half-cycle (``make overload-run`` on the
+schematic OTA and the circuits of commit 2842fac, one run at each corner
+outside CI, listed as open; not run again since).
 
-Known limitation: sound present when the reset opens is stored on Cin. A
-1 kHz tone at 0.75 times the threshold with its crest at the opening leaves
-the output swinging about a level 22 to 33 mV from VCM at tt, ss_cold and
-ss_hot 20 ms later, and 8 to 11 mV at ff_hot (``tone`` bench, row
-tone_at_release, open). Only the pseudo-resistors let that level go, and
-their high-pass corner is not bounded from below: at tt the stored level
-falls from 30.4 to 29.2 mV between 5 and 20 ms after release, a time
-constant of about 0.4 s (``tone`` at tt, schematic, ``signoff sim`` records of
-5 and 20 ms). While it lasts, a stored level of that size moves the effective
-threshold by up to 0.75 times vth in either direction.
+Known limitation: sound present when the reset opens is stored on Cin, and
+only the pseudo-resistors let it go. Their high-pass corner is not bounded
+from below: the model bench fits 0.19 Hz at tt, 0.12 Hz at ss_cold, 1.6 Hz at
+ss_hot and 10.6 Hz at ff_hot. A 1 kHz tone at 0.75 times the threshold with
+its crest at the opening leaves the output swinging about a level 18 to
+40 mV from VCM at tt, ss_cold and ss_hot 20 ms later, and up to 18 mV at
+ff_hot (``tone`` bench, row tone_at_release, open). While it lasts, a stored
+level of that size moves the effective threshold.
+
+Model
+-----
+
+The Python model (``lwmodel``) describes the channel by its gain and
+high-pass corner, an input noise density and a Gaussian offset with the
+comparator's hysteresis. The model bench fits it at each corner from the
+OTA's own .noise, the gain stage's AC response and five fixed-seed mismatch
+samples of the OTA and comparator, and compares its integrated input noise
+from 100 Hz to 20 kHz with the channel's .noise. The noise gain that it fits
+is 1.39 to 1.49, because the input pair's gate capacitance (3.2 to 3.4 pF)
+acts on both inputs through the replica network.
+
+The model runs the records that transistors cannot (``make records``, model
+figures). In silence the predicted false-trigger rate is below 1e-300 per
+hour at every vth from 20 to 200 mV, because the trip level lies 46 to 475
+standard deviations of the output noise above rest; the rate formula read 20
+to 30 % above a counted 52 s record at 2 to 3 standard deviations. Three-cycle
+tone bursts from 100 Hz to 4 kHz at random phase, through a -38 dBV/Pa
+microphone, are detected half the time at 61.5 dB SPL and 99 % of the time at
+62.8 dB SPL with vth = 40 mV at tt (55.7 and 57.2 dB SPL at 20 mV, 75.5 and
+76.0 dB SPL at 200 mV); ss_hot, the worst corner, is at most 0.7 dB higher.
+
+Layout
+------
+
+The OTA with its Miller network is drawn by ``layout/lw_ota.py`` from the
+kit's PCells: a common-centroid input pair (ABBA over BAAB, dummies at both
+ends of each row), interdigitated sinks and mirror with dummies, and Cc (four
+54 um MIM units) and Rz beside the second stage. It covers 64052 um2
+(361.6 by 177.1 um), is clean in the kit's DRC deck and matches its
+schematic in netgen (``signoff run signoff/lw_ota.toml``). Its extracted
+open-loop gain alone is 122.7 dB at tt, 123.1 dB at ss_cold, 120.1 dB at
+ss_hot and 119.6 dB at ff_hot.
 
 Curves
 ------
 
-Closed-loop gain from the microphone source at tt (``ac`` bench, schematic):
+Closed-loop gain from the microphone source at tt (``ac`` bench, schematic with the extracted OTA):
 
 .. image:: plots/gain.png
 
-Input-referred noise density at tt (``noise`` bench, schematic):
+Input-referred noise density at tt (``noise`` bench, schematic with the extracted OTA):
 
 .. image:: plots/noise.png
 
 Loop gain of the reset follower at VCM = 1.3 V, tt (``stb_follower`` bench,
-schematic):
+schematic with the extracted OTA):
 
 .. image:: plots/follower.png
 
-Wake-up from power-down at tt (``wake`` bench, schematic):
+Wake-up from power-down at tt (``wake`` bench, schematic with the extracted OTA):
 
 .. image:: plots/wake.png
 
-Bursts at twice and half the threshold at tt (``channel`` bench, schematic):
+Bursts at twice and half the threshold at tt (``channel`` bench, schematic with the extracted OTA):
 
 .. image:: plots/channel.png
+
+False-trigger rate in silence against vth (model):
+
+.. image:: plots/false_trigger.png
+
+Detection of three-cycle tone bursts against their level (model):
+
+.. image:: plots/detection.png
+
+The drawn OTA (``build/gds/lw_ota.gds``):
+
+.. image:: plots/layout.png

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry records a failure met while the first cut was built: what failed,
-its cause and its fix. Figures are from the schematic netlists, in runs of
-``signoff sim`` at the corner named, unless the entry says otherwise.
+Each entry records a failure met while the design was built: what failed, its
+cause and its fix. Figures are from the schematic netlists, in runs of
+``signoff sim`` at the corner named, unless the entry says otherwise. Entries
+written after the OTA was drawn simulate its extracted netlist.
 
 OTA
 ---
@@ -169,8 +170,86 @@ No operating point with the reset open
    inductors, as the reset leaves them, which are open at every frequency
    that the rows use.
 
+Balanced pseudo-resistor, withdrawn
+-----------------------------------
+
+The entries below were met while the balanced element of revision 3 and its
+bias were built. The element met its corner windows but failed in the
+channel, so it is not in the macro (design review, the balanced element as
+first built). The figures are from ``signoff sim`` runs of the benches with
+that element, schematic with the extracted OTA.
+
+Balanced pseudo-resistor, first sizing
+   The first netlist of the balanced element gave a listen corner of 31.7 Hz
+   and a fast corner of 279 Hz at tt, 2.6 times too high, because its
+   element halves were 8 um long where the sizing runs had used 20 um. With
+   the halves at 1/20 um the corners fell to 10.3 to 12.3 Hz and 93 to
+   116 Hz over the corners, and one fewer unit in the bias's vk diode
+   (eleven) centred them (``ac`` at each corner, schematic).
+
+Saturated current rising with the output
+   In the sizing runs the element's saturated current rose by 14 % between
+   0.5 V and 1.7 V above VCM at ss_cold with 8 um long bias sources, about
+   5 % of it with ideal sources. The sources' output resistance lets the
+   follower and translinear currents move as their nodes follow the output.
+   The bias sources and sinks are now 20 um long: 7 to 11 % at 1.7 V, and
+   within 3 % up to 1.0 V above VCM (DC sweep of the cell, outside CI).
+
+Fast corner in mismatch
+   With nine fast units for one listen unit, one of 30 mismatch samples at
+   tt gave a fast corner of 150.9 Hz against 150 Hz (``ac`` at tt, 30
+   samples). Eight units (a ratio of eight) centre the fast corner near
+   110 Hz.
+
+Summing nodes drifting in long records
+   Released with no input, the output rose 9 mV above VCM within 200 ms at
+   tt and was still rising, with gmin at 1e-15. Probed runs showed that no
+   device leaked more than femtoamps into either summing node in a DC
+   operating point, while in transient the summing nodes drifted by
+   picoamps, differently from run to run: one run with sense sources in
+   series took the output to 2.2 V within 100 ms. ngspice accepts a node's
+   current error up to abstol, 1 pA by default, which is more than the
+   pseudo-resistor carries. With abstol at 1e-15 the same release stayed
+   within 0.2 mV of VCM over 30 ms, but a 200 ms record then took over 30
+   minutes, and so did the 20 ms tone bench, which ran into signoff's time
+   limit. A rest level over a long record counts only with abstol at or
+   below about 1e-15, so it belongs in a make target outside CI.
+
+Low-pitched tone across the end of the fast window
+   One cycle of 100 Hz at 2.5 vth from 0.1 to 10.1 ms after release,
+   followed 1 ms later by a 5 kHz burst at 2 vth: the burst was missed at tt
+   (``burst`` at tt, schematic, one wrong decision). In the fast setting the
+   element bleeds the tone's first half-cycle at its saturated rate, and
+   when the fast window ends at 8.2 ms the listen setting keeps most of
+   that charge, so the output rests about 44 mV below VCM when the burst
+   comes. A behavioural model of the element with the measured corners
+   gives the same residue, 26 mV with an 80 Hz fast corner and 64 mV with
+   150 Hz. Not fixed: the fix changes the plan (design review B1).
+
+Output at the top rail
+   Three cycles of a 30 mV overload left the output 345 to 409 mV below its
+   level before, at every corner (``overload``). The OTA output reaches VDD
+   in an overload, the element's middle node follows it, and the
+   translinear loop's sources, about 0.1 V above that node, run out of
+   headroom, so the gates fall and K rises tenfold at VDD. Not fixed
+   (design review B2).
+
+Start-up from power-down
+   Wake-up took 61 us at ff_hot and 75 us at ss_hot (``wake``). The bias
+   lines charge picofarads of long gates with nanoamps, so the K line took
+   about 140 us to reach its level, and meanwhile the element's middle node
+   was carried up to 2.8 V with its gates. Not fixed (design review B3).
+
 Benches
 -------
+
+Clock edges in the long benches
+   The channel bench took about 7 minutes for 3.2 ms at tt, and the same
+   time with a 1 us step limit or reltol at 3e-4, because every corner of
+   the clock's trapezoid is a breakpoint that cuts the time step. With
+   tanh-shaped edges of 2.3 ns the same record took 2.7 minutes with the
+   same result (``signoff sim`` of copies of the bench at tt, with five other
+   simulations running).
 
 Operating point in power-down
    The wake and channel benches failed to find an operating point with the
@@ -195,3 +274,101 @@ Operating point of the sampled bench at ff_hot
    value. With gmin at 1e-15 instead of the default 1e-12 it converges at
    every corner (37.3 to 51.8 uVrms, ``signoff sim`` of the bench at each
    corner).
+
+Layout of the OTA
+-----------------
+
+These entries were met while the OTA was drawn and put into the channel. All
+but the first were found by the kit's KLayout deck in
+``signoff run signoff/lw_ota.toml``.
+
+Rows moved by the extracted OTA
+   With the OTA simulated from its extraction instead of its schematic with
+   estimated wire loads, the worst figures moved as follows (whole signoff
+   run of the first-cut commit 2842fac against the whole run before this
+   entry; the hub's clock edges also changed shape between the two): gain
+   39.92 to 39.85 dB, noise 4.50 to 4.48 uVrms, follower margin 66.7 to
+   65.2 deg, offset 0.121 to 0.171 mV, wake-up 14.98 to 16.43 us, output
+   error at READY 2.85 to 5.36 mV (ff_hot, now over its 5 mV), output step at
+   release -3.56 to -6.21 mV, rest after the 3-cycle overload -2.90 to
+   -5.14 mV, frozen noise 51.8 to 53.0 uVrms, and the tone stored at release
+   from 29 mV of either sign to +18 and -40 mV at tt. The extraction puts
+   0.34 to 0.36 pF between each input and the tail, and 0.8 pF from the tail
+   to the substrate (the pair's own well), where the schematic had 40 to
+   50 fF. The error at READY decays with a time constant of about 16 us at
+   ff_hot, so it is a settling step of the reset follower; not fixed, and
+   listed.
+
+NWell enclosure of the tie ring (NW.e1)
+   The NWell enclosed the n-well tie ring by only 0.5 um. It is now drawn
+   0.8 um beyond the ring.
+
+Via pads at Rz's heads (M2.d, M3.d)
+   The lone 0.29 um pads in the via stacks at Rz's heads were under the
+   minimum area. Pads between two vias are now 0.4 um.
+
+One MIM too large (MIM.g)
+   A single 108 um MIM exceeds the kit's 5625 um2 for one device. Cc is four
+   54 um units on one Metal5 plate with the top plates joined on TopMetal1;
+   netgen merges them to the schematic's single device.
+
+P+ far from an n-well tie (LU.a)
+   P+ areas in both wells lay more than 20 um from an n-well tie, so an ntap
+   strip now runs across each well between the rows.
+
+Notched corner patches (M1.b)
+   Corner patches narrower than the ntap's own Metal1 left notches. They now
+   take the segment's Metal1 width.
+
+Contacts of abutting ring segments (Cnt.b)
+   Where ring segments met, their contact arrays were 0.15 um apart. The
+   sides now stop 0.4 um short of the bars and are joined on Metal1.
+
+pSD of the ptap segments (pSD.b)
+   With a 0.3 um gap the ptap segments' pSD were 0.24 um apart. The gap is
+   now 0.4 um.
+
+Sequencer
+---------
+
+Count width
+   One counter serves the reset, settle and DET-hold counts, but its width
+   came from N_HOLD alone. The bench's set with N_HOLD = 3 below N_RST = 5
+   truncated N_RST to 1, so the reset opened one clock after bias_ok was
+   seen. The width now comes from the largest of the three; at the product's
+   parameters it stays at 15 bits.
+
+Verilator build time
+   The first build of the self-checking bench took 533 s, because Verilator
+   inlined every task. The output comparison is an event and the message
+   function is kept out of line, so the build takes about 15 s.
+
+Flow of the sequencer
+---------------------
+
+Writes into the flow's own folder
+   ``make -C $FLOW_HOME`` writes inside the installed flow. The script runs
+   ``make -f $FLOW_HOME/Makefile`` from its own work folder, with WORK_HOME
+   set and PYTHONDONTWRITEBYTECODE=1.
+
+Empty route report at zero violations
+   At zero violations the router's DRC report is empty, so the count is taken
+   from the route metrics and checked against the report.
+
+Unannotated drivers
+   The parasitics report lists seven unannotated drivers, the clock-tree
+   builder's dummy loads, whose outputs drive nothing. Only unannotated
+   drivers with a load fail the script.
+
+OpenSTA calls
+   For a top-level port the pin's net is empty, so loads are found through
+   the pin iterator. Counting fanout violators with
+   ``sta::max_fanout_violation_count`` crashes OpenSTA, so they are counted
+   from ``report_check_types``. ``find_timing_paths`` reports slack in
+   seconds, the check-slack calls in library units.
+
+Density rules on a lone block
+   The kit's KLayout deck flags 15 global density and coverage rules on a
+   block without fill. The chip's fill settles them, so the script lists
+   them and does not count them as violations.
+

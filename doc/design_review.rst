@@ -337,3 +337,259 @@ rail (32 to 43 fA, equal on both switches, so the replica cancels it), the
 clamp holding the middle within a microvolt of VCM, the follower's margin at
 ss_hot and tt, and the 5 ns overlap of rst and rstb at the edges, which
 disturbs nothing because the middle already sits at VCM.
+
+Review of revision 3
+--------------------
+
+Revision 3 of the plan replaces the pseudo-resistor with a balanced element
+whose bias bounds its high-pass corner, with a fast setting that the
+sequencer selects after each release. The review of that revision found five
+faults by hand calculation, and the plan was fixed for each. The sequencer's
+part (FAST) is built. The element and its bias were built and simulated, and
+failed in the ways listed in the next table, so the macro still carries the
+first cut's pseudo-resistor and each row below stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Gates on one bias line referred to VCM make a rectifier: with the
+       output above VCM the element conducts without limit, below it
+       saturates. A 30 mV, 1 kHz overload moves about 400 fC a crest and
+       leaves the output at VSS for 0.3 to 0.8 s.
+     - high
+     - The plan's fix: each element's gates follow its own middle node, so
+       it conducts K tanh(v/2UT) in either direction. Built but not in the
+       macro (B2, B3).
+     - rows function and overload_recovery, ``make overload-run`` (open)
+   * - T2
+     - A saturating element bleeds a large level at K/Cf = 2 UT 2 pi fc,
+       not exponentially: 24.7 mV/ms at ss_cold with a 90 Hz fast corner.
+     - high
+     - The fast setting is held to a bleed rate of 20 mV/ms as well as a
+       corner. The built element gave 33 to 39 mV/ms (K of 4.9 to 5.8 pA on a
+       nominal Cf of 150 fF, DC sweep of the cell at the four corners).
+     - rows hp_corner_fast and tone_at_release, not in CI until the element
+       is in the macro
+   * - T3
+     - A residue above vth holds DET high, so FAST waits N_HOLD and the
+       output is still far off 20 ms later.
+     - medium
+     - N_HOLD stays at 16384 clocks, and FAST replaces the hard re-reset in
+       the sequencer.
+     - ``make overload-run`` (open)
+   * - T4
+     - A 1 kHz tone at 0.75 vth with its crest at the release reaches 1.15
+       to 1.31 vth half a period later in the fast setting, so WAKE can fire
+       inside the fast window although the tone is below the threshold.
+     - medium
+     - Masking WAKE through the fast window would break the 20 us wake-up,
+       so the datasheet will state the case. DET must not toggle after the
+       fast window.
+     - ``tone``, DET edges after the fast window (not built)
+   * - T5
+     - With FAST raised after every pause in DET, voiced speech keeps the
+       channel in the fast setting, and with a 200 Hz corner a 100 Hz burst
+       at twice the threshold reaches only 0.89 vth.
+     - medium
+     - FAST only after a release and after N_HOLD (built in lw_seq), and a
+       fast corner of at most 150 Hz.
+     - ``seq`` bench; rows function, function_tt and burst_100hz with
+       bursts after the fast window (not built)
+
+The balanced element as first built
+-----------------------------------
+
+The element was built as two 1 by 20 um hv PMOS halves whose gates follow the
+middle node through an NMOS follower and an equal NMOS diode on one source
+(their body effects cancel) and a PMOS translinear loop (a diode down, a
+follower up, a diode down to the gates), so that K is a scaled copy of bias
+currents with the PMOS threshold cancelled. A bias cell copied IREF into three
+lines and switched seven more units into the K line for the fast setting. Its
+corners were 11.1 to 13.4 Hz (listen) and 93 to 116 Hz (fast) over the four
+corners (``ac``, schematic with the extracted OTA), within the plan's windows.
+It then failed in the channel as follows, and was taken out of the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - One cycle of 100 Hz at 2.5 vth from 0.1 to 10.1 ms after release,
+       then a 5 kHz burst at 2 vth at 11.1 ms: the burst is missed at tt.
+       In the fast setting the element bleeds the tone's first half-cycle at
+       its saturated rate, and the listen setting that follows the fast
+       window at 8.2 ms keeps most of that charge, so the output rests about
+       44 mV below VCM when the burst comes. A behavioural model of the
+       element gives 26 mV with an 80 Hz fast corner and 64 mV with 150 Hz.
+     - high
+     - None yet. Ending the fast window only once DET has been low for a
+       while, or a lower fast corner with tighter matching, each changes the
+       plan and is reviewed before it is built.
+     - ``burst``, row burst_100hz
+   * - B2
+     - The element's translinear loop needs its sources about 0.1 V above
+       the middle node, which follows the higher end. The OTA output reaches
+       VDD to within 1 mV in an overload, and there K rises 2 times at
+       VDD - 0.1 V and 10 times at VDD (DC sweep of the cell). Three cycles
+       of a 30 mV, 1 kHz overload left the output 345 to 409 mV below its
+       level before, at every corner.
+     - high
+     - None built. A clamp that holds the OTA output about 0.6 V below VDD
+       (an hv PMOS from the output to VSS with its gate on vbpc) is
+       proposed.
+     - ``overload``, row overload_recovery
+   * - B3
+     - From power-down the bias lines slew at nanoamps into picofarads of
+       20 um long gates, so the K line reached its level only about 140 us
+       after EN at ff_hot. Meanwhile the element's nodes floated, its middle
+       node was carried up to 2.8 V with its gates, and the output moved by
+       7 mV after READY: wake-up of 61 us at ff_hot and 75 us at ss_hot,
+       against 20 us, and -7.7 mV of error with IREF 8 us late at ff_hot.
+     - high
+     - None built. The plan asks the bias to rest near its working level in
+       power-down; the middle node also needs an anchor while the reset is
+       closed.
+     - ``wake``, rows wake and wake_iref_late
+   * - B4
+     - The bias lines' diode loops carry nanoamps, and the operating point
+       of the ``ac``, ``noise`` and ``stb_loop`` benches failed at ss_cold.
+     - low
+     - A starting guess for the three lines (.nodeset) made a copy of the
+       ``ac`` deck converge at ss_cold (ngspice run of the copy).
+     - ``ac``, ``noise``, ``stb_loop``
+
+Review of the balanced element as built
+---------------------------------------
+
+A reviewer who had no part in the element read the specification, revision 3
+and a description of the element as built, with the output clamp proposed for
+B2, and ran short simulations of the cells. The findings stand against that
+element, which is not in the macro. They set what its next version must
+answer before it is built again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - The middle node rises quickly with the higher end but falls only
+       through the element's own current, about 2K over roughly 17 fF, a
+       time constant near 0.3 ms in the listen setting. With 100 mV peak at
+       1 kHz across one element at tt the mean current was +0.50 pA against
+       a K of 0.68 pA, and it never reversed, so the element rectifies at
+       ordinary levels: about 0.9 mV/ms of drift with a tone at vth, more
+       at larger levels. This is also behind B1.
+     - high
+     - None built. A hard reset after an overload (a detector on the output
+       leaving VCM by about 0.5 V for a set count), or a swing across the
+       element reduced by a capacitive tee, each changes the plan; a row
+       on the element alone (its mean current with a tone at vth and at
+       2.5 vth, at most a few % of K) would cover it.
+     - ``overload``, ``burst``; a row on the element alone, not built
+   * - G2
+     - The bias lines float in power-down and slew afterwards (B3): vn at
+       its level about 80 us after EN, vp about 150 us, vk about 130 us at
+       ff_hot, and the middle nodes still 84 mV above VCM 1.19 ms later.
+     - high
+     - None built. A larger start-up current while the reset is closed, the
+       K line brought up no later than the others, and the K line's
+       readiness folded into bias_ok.
+     - ``wake``, rows wake and wake_iref_late
+   * - G3
+     - Corner spread and mismatch together: the listen corner at ss_hot
+       (11.1 Hz) with the 30-sample spread seen at tt (x0.78 to x1.23)
+       reaches 8.6 Hz, below 9 Hz, and the fast corner 71 Hz, below 80 Hz
+       (calculated from the runs). The product of the two spreads, x1.9,
+       is wider than the fast window's x1.875.
+     - medium
+     - Larger element and translinear devices to cut the mismatch of K.
+     - rows hp_corner and hp_corner_fast, with mismatch at every corner
+   * - G4
+     - The proposed clamp of B2 holds the output below VDD - 0.6 V only at
+       about W/L = 80, and the element's saturated current still rises
+       with the output well below that (0.84 pA at 2.0 V and 1.19 pA at
+       3.0 V at ff_hot, against 0.78 pA at 0.3 V). In a copy of the overload
+       bench with the clamp, the shift was -153 mV at tt and -174 mV at
+       ff_hot against 10 mV.
+     - high
+     - Not built. If a clamp is kept, it is referred to VCM on both sides
+       (about VCM +- 0.5 V), after G1 is fixed.
+     - ``overload``, row overload_recovery
+
+Checked and found sound by the reviewer: the clamp's leakage, offset and
+noise, the element's sizing against its K, the bleed rate of the fast setting
+(about 30 mV/ms at its lowest K), the chain's headroom with the output at VSS,
+the charge of the FAST edges (about 0.2 mV at the output, cancelled by the
+replica), power-down current, stability, and the sequencer's modes.
+
+Cases of the sequencer's bench
+------------------------------
+
+The self-checking bench (``benches/seq/tb_seq.sv``) drives lw_seq and a
+reference model written as clock counts rather than states, and compares
+every output 1 ns after every clock edge and every input change. It runs
+three parameter sets on one stimulus: a small one (N_RST 8, N_SETTLE 3,
+N_HOLD 12, N_FAST 5), one whose holds overlap (5, 2, 3, 7) and the product's
+(8, 3, 16384, 8192). Besides the comparison it checks these cases directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Case
+     - Expected
+   * - EN rises
+     - nothing moves before the first clock edge; then bias_en rises and
+       the reset stays closed
+   * - Wake-up
+     - the reset opens N_RST + 2 clocks after the first edge that samples
+       bias_ok, FAST is high from that edge for exactly N_FAST clocks, READY
+       rises N_SETTLE clocks after it, WAKE stays low
+   * - EN low, and RST_N low, in each of eight points of the sequence, with
+       the clock running and stopped
+     - power-down outputs at once and for as long as the pin stays low; the
+       whole wake-up runs again when it returns
+   * - bias_ok lost while listening, in the fast window, in a hold window or
+       while settling
+     - READY, FAST and WAKE fall and the reset closes on the third clock;
+       when bias_ok returns the count runs again and FAST follows the new
+       release
+   * - A bias_ok or DET pulse between two clock edges
+     - no output moves
+   * - Clock stopped for 95 us while listening
+     - no output moves; listening resumes with the clock
+   * - DET high for exactly N_HOLD clocks, and for N_HOLD - 1
+     - FAST for N_FAST clocks with READY high and the reset open; nothing
+       for N_HOLD - 1
+   * - DET held for several N_HOLD
+     - FAST raised again after each N_HOLD
+   * - DET pauses of 1 to 120 clocks between holds shorter than N_HOLD
+     - no FAST
+   * - WAKE
+     - DET sampled one edge earlier, gated by READY
+   * - Random run, fixed seed, 400,000 clocks with stopped clocks and input
+       changes at random instants
+     - no difference from the model; every coverage goal (releases, holds,
+       power-downs and bias_ok losses from READY) reached
+
+The reset test (``benches/seq/tb_reset.sv``, Icarus) holds each of the eight
+combinations of en, det and bias_ok with RST_N low and then high, and fails on
+any output that is X or Z in reset, at the release, or after any of the
+following 17,000 clock edges.

@@ -3,7 +3,8 @@
 module lw_seq #(
   parameter int N_RST    = 8,
   parameter int N_SETTLE = 3,
-  parameter int N_HOLD   = 16384
+  parameter int N_HOLD   = 16384,
+  parameter int N_FAST   = 8192
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -12,11 +13,16 @@ module lw_seq #(
   input  logic bias_ok,
   output logic bias_en,
   output logic amp_rst,
+  output logic fast,
   output logic ready,
   output logic wake
 );
 
-  localparam int COUNT_WIDTH = $clog2(N_HOLD + 1);
+  // one count serves the reset, the settle and the DET hold, so it is sized
+  // for the longest of them
+  localparam int COUNT_LONGEST = N_HOLD > N_RST ? N_HOLD : N_RST;
+  localparam int COUNT_WIDTH   = $clog2((COUNT_LONGEST > N_SETTLE ? COUNT_LONGEST : N_SETTLE) + 1);
+  localparam int FAST_WIDTH    = $clog2(N_FAST + 1);
 
   typedef enum logic [1:0] {
     WAIT_BIAS,
@@ -57,10 +63,12 @@ module lw_seq #(
   // wake-up sequence
   state_t                 state_next;
   logic [COUNT_WIDTH-1:0] count_next;
+  logic                   fast_start;
 
   always_comb begin
     state_next = state;
     count_next = count;
+    fast_start = 1'b0;
     if (!enabled || !bias_good) begin
       state_next = WAIT_BIAS;
       count_next = '0;
@@ -75,6 +83,7 @@ module lw_seq #(
           if (count >= COUNT_WIDTH'(N_RST)) begin
             state_next = SETTLE;
             count_next = COUNT_WIDTH'(1);
+            fast_start = 1'b1;
           end else begin
             count_next = count + 1'b1;
           end
@@ -89,12 +98,14 @@ module lw_seq #(
           end
         end
 
+        // a long DET raises the corner instead of closing the reset, so the
+        // channel keeps listening while a stored level bleeds away
         LISTEN: begin
           if (!det_high) begin
             count_next = '0;
           end else if (count >= COUNT_WIDTH'(N_HOLD - 1)) begin
-            state_next = RESET;
-            count_next = COUNT_WIDTH'(1);
+            count_next = '0;
+            fast_start = 1'b1;
           end else begin
             count_next = count + 1'b1;
           end
@@ -108,8 +119,28 @@ module lw_seq #(
     end
   end
 
-  // ready and wake come from flops, so a state change cannot glitch them
+  // fast window
+  logic                  open_next;
+  logic [FAST_WIDTH-1:0] fast_count;
+  logic [FAST_WIDTH-1:0] fast_count_next;
+
+  assign open_next = (state_next == SETTLE) || (state_next == LISTEN);
+
+  always_comb begin
+    if (!open_next) begin
+      fast_count_next = '0;
+    end else if (fast_start) begin
+      fast_count_next = FAST_WIDTH'(N_FAST);
+    end else if (fast_count != '0) begin
+      fast_count_next = fast_count - 1'b1;
+    end else begin
+      fast_count_next = '0;
+    end
+  end
+
+  // ready, wake and fast come from flops, so a state change cannot glitch them
   logic reset_open;
+  logic fast_q;
   logic ready_q;
   logic wake_q;
 
@@ -117,13 +148,17 @@ module lw_seq #(
     if (!clear_n) begin
       state      <= WAIT_BIAS;
       count      <= '0;
+      fast_count <= '0;
       reset_open <= 1'b0;
+      fast_q     <= 1'b0;
       ready_q    <= 1'b0;
       wake_q     <= 1'b0;
     end else begin
       state      <= state_next;
       count      <= count_next;
-      reset_open <= (state_next == SETTLE) || (state_next == LISTEN);
+      fast_count <= fast_count_next;
+      reset_open <= open_next;
+      fast_q     <= (fast_count_next != '0);
       ready_q    <= (state_next == LISTEN);
       wake_q     <= (state_next == LISTEN) && det_sync[0];
     end
@@ -132,6 +167,7 @@ module lw_seq #(
   // outputs, gated after the flops
   assign bias_en = enabled & clear_n;
   assign amp_rst = ~(reset_open & clear_n);
+  assign fast    = fast_q & clear_n;
   assign ready   = ready_q & clear_n;
   assign wake    = wake_q & clear_n;
 

@@ -3,10 +3,10 @@
 // ngspice's d_cosim sees one input vector and one output vector, because
 // vlnggen reorders separate ports. d_cosim gives the first node of a vector
 // to its top bit, so the deck lists [clk rst_n en det bias_ok] and
-// [bias_en amp_rst ready wake] in this order.
+// [bias_en amp_rst fast ready wake] in this order.
 module lw_seq_cosim (
   input  wire [4:0] inputs,
-  output wire [3:0] outputs
+  output wire [4:0] outputs
 );
 
   lw_seq sequencer (
@@ -15,8 +15,9 @@ module lw_seq_cosim (
     .en      (inputs[2]),
     .det     (inputs[1]),
     .bias_ok (inputs[0]),
-    .bias_en (outputs[3]),
-    .amp_rst (outputs[2]),
+    .bias_en (outputs[4]),
+    .amp_rst (outputs[3]),
+    .fast    (outputs[2]),
     .ready   (outputs[1]),
     .wake    (outputs[0])
   );

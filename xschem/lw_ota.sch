@@ -26,13 +26,13 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vbpc}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=t1}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vdd}
 T {tail cascode: 7 units} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 400 0 0 {name=M1 l=3u w=1000u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 400 0 0 {name=M1 l=3u w=1000u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 430 0 1 {name=l9 lab=f1}
 C {lab_pin.sym} -320 400 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} -280 370 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -280 400 0 1 {name=l12 lab=tail}
 T {pair: weak inversion for gm, area for 1/f} -240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=M2 l=3u w=1000u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=M2 l=3u w=1000u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l13 lab=f2}
 C {lab_pin.sym} 280 400 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 320 370 0 1 {name=l15 lab=tail}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 280 800 0 0 {name=l22 lab=nc}
 C {lab_pin.sym} 320 830 0 1 {name=l23 lab=f2}
 C {lab_pin.sym} 320 800 0 1 {name=l24 lab=vss}
 T {fold cascode: unit at 2 ua} 360 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 1000 0 0 {name=MN1 l=40u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 1000 0 0 {name=MN1 l=40u w=72u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 970 0 1 {name=l25 lab=f1}
 C {lab_pin.sym} -320 1000 0 0 {name=l26 lab=nr}
 C {lab_pin.sym} -280 1030 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -280 1000 0 1 {name=l28 lab=vss}
 T {sink 9 ua: 40 um long for low 1/f} -240 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MN2 l=40u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MN2 l=40u w=72u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l29 lab=f2}
 C {lab_pin.sym} 280 1000 0 0 {name=l30 lab=nr}
 C {lab_pin.sym} 320 1030 0 1 {name=l31 lab=vss}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 780 -200 0 0 {name=l54 lab=vbpc}
 C {lab_pin.sym} 820 -230 0 1 {name=l55 lab=r1}
 C {lab_pin.sym} 820 -200 0 1 {name=l56 lab=vdd}
 T {sink reference cascode: 4 units} 860 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MNR l=40u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MNR l=40u w=64u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l57 lab=nr}
 C {lab_pin.sym} 780 1000 0 0 {name=l58 lab=nr}
 C {lab_pin.sym} 820 1030 0 1 {name=l59 lab=vss}
@@ -142,31 +142,3 @@ C {sg13g2_pr/cap_cmim.sym} 1900 600 0 0 {name=CC model=cap_cmim w=108e-6 l=108e-
 C {lab_pin.sym} 1900 570 0 1 {name=l83 lab=z}
 C {lab_pin.sym} 1900 630 0 1 {name=l84 lab=out}
 T {cc 17.5 pf: gbw 1.1 to 1.8 mhz} 1940 580 0 0 0.2 0.2 {}
-C {capa.sym} 2300 -400 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 -430 0 1 {name=l85 lab=o1}
-C {lab_pin.sym} 2300 -370 0 1 {name=l86 lab=vss}
-T {estimated wire load, 20 ff} 2340 -420 0 0 0.2 0.2 {}
-C {capa.sym} 2300 -200 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 -230 0 1 {name=l87 lab=out}
-C {lab_pin.sym} 2300 -170 0 1 {name=l88 lab=vss}
-T {estimated wire load, 30 ff} 2340 -220 0 0 0.2 0.2 {}
-C {capa.sym} 2300 0 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 -30 0 1 {name=l89 lab=f1}
-C {lab_pin.sym} 2300 30 0 1 {name=l90 lab=vss}
-T {estimated wire load, 30 ff} 2340 -20 0 0 0.2 0.2 {}
-C {capa.sym} 2300 200 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 170 0 1 {name=l91 lab=f2}
-C {lab_pin.sym} 2300 230 0 1 {name=l92 lab=vss}
-T {estimated wire load, 30 ff} 2340 180 0 0 0.2 0.2 {}
-C {capa.sym} 2300 400 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 370 0 1 {name=l93 lab=d2}
-C {lab_pin.sym} 2300 430 0 1 {name=l94 lab=vss}
-T {estimated wire load, 20 ff} 2340 380 0 0 0.2 0.2 {}
-C {capa.sym} 2300 600 0 0 {name=CW6 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 570 0 1 {name=l95 lab=tail}
-C {lab_pin.sym} 2300 630 0 1 {name=l96 lab=vss}
-T {estimated wire load, 50 ff} 2340 580 0 0 0.2 0.2 {}
-C {capa.sym} 2300 800 0 0 {name=CW7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 770 0 1 {name=l97 lab=z}
-C {lab_pin.sym} 2300 830 0 1 {name=l98 lab=vss}
-T {estimated wire load, 20 ff} 2340 780 0 0 0.2 0.2 {}

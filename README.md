@@ -6,7 +6,9 @@ capacitive-feedback gain stage built around a two-stage OTA, compensated by a
 Miller capacitor with a series nulling resistor. A continuous-time comparator
 with 4 mV of hysteresis compares the amplified signal with the hub's threshold
 and raises WAKE. A sequencer on the hub's 1.2 V core supply wakes the channel
-from power-down in 15 us, and in power-down the macro draws nanoamps.
+from power-down in 15 us, and in power-down the macro draws nanoamps. The OTA
+with its Miller network is drawn, and every bench of the channel simulates
+its extracted netlist.
 
 ```
               VDD domain, 3.0 to 3.6 V                               VCORE domain, 1.2 V
@@ -18,7 +20,7 @@ from power-down in 15 us, and in power-down the macro draws nanoamps.
                           lw_ota ---- out -------------- lw_comp -- DET -----> lw_seq --> READY, WAKE
  VCM -- pseudo-R', sw', Cf' ----+                                                ^  ^   |
  VSS -- Cin' ------------ inp --+                          CLK, EN, RST_N -------+  |   | bias_en, amp_rst
-                                                                                    |   |
+                                                                                    |   | (FAST: not used yet)
  IREF --> lw_pdsw --> lw_bias --> vbp vbpc vbn vbnc VCM ---- bias_ok (VCORE) -------+   |
              ^  clamps, IREF switch, VCORE detector  <-- pd --- lw_ls <----------------+
                                       rst, rstb to both switches <-- lw_ls <-- inv <---+
@@ -26,68 +28,88 @@ from power-down in 15 us, and in power-down the macro draws nanoamps.
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads, from
-one `signoff run signoff/lullwake.toml` of the circuits and benches of commit
-2842fac, which ended SIGNOFF OPEN (every failed item on the pending list),
-except the last row, from `make overload-run` on the same circuits; the worst
-corner is named. Nothing is drawn or extracted yet.
+The channel's figures are from one `signoff run signoff/lullwake.toml` of
+the circuits and benches as committed here, except the model bench, which was
+added after that run and gave its figures in `signoff sim` runs at each
+corner, and the last row, from `make overload-run` on the circuits of commit
+2842fac. Every block is simulated from its schematic netlist except the OTA,
+which is simulated from its extracted layout (capacitance only); the worst
+corner is named.
 
-| Row | Limit | Worst (schematic) | Corner |
+| Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Closed-loop gain at 1 kHz | 40 +- 0.5 dB | 39.92 dB | ss_hot |
-| Input noise, 100 Hz to 20 kHz | at most 10 uVrms | 4.50 uVrms | ff_hot |
-| OTA phase margin, reset follower at VCM = 1.3 V | at least 55 deg | 66.7 deg | ff_hot |
-| OTA phase margin, 40 dB loop | at least 55 deg | 90.0 deg | ff_hot |
-| OTA open-loop DC gain | at least 80 dB | 119.1 dB | ff_hot |
-| Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | +0.121 mV | ff_hot |
-| Wake-up, EN to READY with the output settled | at most 20 us | 14.98 us | every corner |
+| Closed-loop gain at 1 kHz | 40 +- 0.5 dB | 39.85 dB | ss_hot |
+| Input noise, 100 Hz to 20 kHz | at most 10 uVrms | 4.48 uVrms | ff_hot |
+| OTA phase margin, reset follower at VCM = 1.3 V | at least 55 deg | 65.2 deg | ff_hot |
+| OTA phase margin, 40 dB loop | at least 55 deg | 90.5 deg | ff_hot |
+| OTA open-loop DC gain, in the channel | at least 80 dB | 119.3 dB | ff_hot |
+| Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | 0.171 mV | ff_hot |
+| Wake-up, EN to READY with the output settled | at most 20 us | 16.4 us | ff_hot |
 | Active current | at most 200 uA at tt | 114 uA | tt |
-| Power-down current, VDD and IREF pins | at most 100 nA | 5.8 nA | ff_hot |
+| Power-down current, VDD and IREF pins | at most 100 nA | 3.8 nA | ff_hot |
 | Core-supply leakage in power-down (reported) | none | 41 nA | ff_hot |
 | Bias start-up to 1 % | at most 10 us | 3.1 us | ss_cold |
 | Wrong decisions of the whole channel, vth 20 and 200 mV | 0 | 0 | every corner |
-| Output error at READY, own row | +-5 mV | -2.93 mV | ss_cold |
-| IREF 8 us late, IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | met | every corner |
-| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 51.8 uVrms | ff_hot |
-| Output step when the reset opens, own row | +-10 mV | -3.56 mV | ff_hot |
-| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | -2.90 mV | ff_hot |
+| Model against transistors, input noise (model bench) | +-1.5 dB | -0.16 dB | ss_cold |
+| Sequencer bench and reset test | 0 failures, 0 unknowns | 0, 0 | |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.69 ns, 0.109 ns | slow and fast Liberty |
+| Output error at READY, own row | +-5 mV | 5.36 mV (open) | ff_hot |
+| IREF 8 us late, IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | 5.43 and 5.42 mV of error at ff_hot (open), READY as intended | every corner |
+| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 53.0 uVrms | ff_hot |
+| Output step when the reset opens, own row | +-10 mV | -6.21 mV | ff_hot |
+| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | -5.14 mV | ff_hot |
 | 100 Hz tone above the threshold, then a burst: wrong decisions, own row | 0 | 0 | every corner |
-| Level stored from a 0.75 vth tone at release, 20 ms on, own row | +-10 mV | 32.9 mV (open) | ss_cold |
-| Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | -26.6 mV (open) | ss_hot |
+| Level stored from a 0.75 vth tone at release, 20 ms on, own row | +-10 mV | -40.4 mV (open) | tt |
+| Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | -26.6 mV (open, schematic OTA) | ss_hot |
 
-The stretch rows read 4.5 uVrms of noise against 6 (met) and 15.0 us of
-wake-up against 10 (missed). The tone stored at release and the level left by
-a long overload are the macro's known limitations: the pseudo-resistors'
-corner is not bounded from below. The model,
-the sequencer's bench and its flow are not built yet. Everything still open is
-listed in `signoff/pending`, which CI prints. The datasheet is
+The drawn OTA alone (`signoff run signoff/lw_ota.toml`) passes DRC and LVS
+with netgen, its extracted open-loop gain is 119.6 to 123.1 dB over the
+corners, and it covers 64052 um2 (361.6 by 177.1 um). The project's own rule
+measurements find every N+ area within 19.1 um of a substrate tie.
+
+The stretch rows read 4.48 uVrms of noise against 6 (met) and 16.4 us of
+wake-up against 10 (missed). Three rows moved past their limits when the
+extracted OTA replaced the schematic: the output is 5.4 mV from its level when
+READY rises at ff_hot, against 2.9 mV before. The tone stored at release and
+the level left by a long overload are the macro's known limitations, because
+the first cut's pseudo-resistor corner is not bounded from below. Revision 3's
+balanced pseudo-resistor, meant to bound it, was built and withdrawn; the
+sequencer already raises FAST, which drives nothing yet. Everything still
+open is listed in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`.
 
 ## Building and testing
 
 The project needs the machine's `signoff` command, the project's sign-off:
 only a run whose last line reads SIGNOFF PASS is signed off. It also uses
-xschem, ngspice 45 with d_cosim, Verilator and the IHP SG13G2 kit under
+xschem, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, KLayout
+(its Python module in `$PYTHON_EXE`), Magic, netgen, OpenROAD with the stock
+flow scripts in `$FLOW_HOME`, and the IHP SG13G2 kit with sg13g2_stdcell under
 `$PDK_ROOT`, which the machine image carries, and Python 3 with the packages
 of `requirements.txt`.
 
-Build the netlists and the sequencer's d_cosim model, then run the channel
-bench at the typical corner and print its figures:
+Build the netlists, the drawn OTA and the sequencer's d_cosim model, then run
+the channel bench at the typical corner and print its figures:
 
     make channel
 
-Run the tests, the same command that `.ci/run` calls (unit tests of the
-measurement code, then `signoff run` on `signoff/lullwake.toml`, about 20
-minutes on 8 cores):
+Run the tests, the same command that `.ci/run` calls: unit tests of the
+measurement code and the rule script, the project's rule measurements on the
+drawn OTA (`make rules`), then `signoff run` on `signoff/lw_ota.toml` (the
+drawn OTA: DRC, LVS, its extracted open-loop gain) and on
+`signoff/lullwake.toml` (the channel, the sequencer's bench and reset test,
+and its flow):
 
     make check
 
-`make overload-run` runs the overload case of the plan's budget (a 50 ms
-burst of 30 mV peak, recovery 20 ms after it, with the sequencer), which takes
-about an hour a run and is not part of CI; the design notes record its
-results.
+Records too long for CI are make targets whose results the design notes
+record: `make overload-run` (the plan's overload case, a 50 ms burst of
+30 mV peak with the sequencer in the loop, about an hour a run) and
+`make crossings` (each block's shortest bench at the crossings of the
+specification's ranges that the sign-off corners leave out).
 
-`make plots` redraws the datasheet's curves from the last whole run.
+`make plots` redraws the datasheet's curves from the last whole run and the
+layout picture from the built GDS.
 
 ## Layout of the repository
 
@@ -95,10 +117,12 @@ results.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted to `build/spice/` |
 | `spice/` | the gain stage (written by `gen_gainstage.py`), the analog top and the macro's simulation top |
+| `layout/` | the OTA's layout script (KLayout, writes `build/gds/lw_ota.gds`), the project's rule measurements and the layout picture |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one per sign-off bench, and the shared hub model |
+| `benches/` | ngspice testbenches, one per sign-off bench, the shared hub model, and `seq/`, the sequencer's self-checking bench and reset test |
+| `flow/` | the sequencer through the stock OpenROAD flow, and its timing |
 | `lwmeas/` | measurements on the benches' tables, run after each deck |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `long/` | a configuration for the runs too long for CI, which includes the sign-off one |
-| `tests/` | unit tests of the measurements, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `long/` | configurations for the runs too long for CI, which include the sign-off one |
+| `tests/` | unit tests of the measurements and scripts, and the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
