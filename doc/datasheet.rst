@@ -7,7 +7,7 @@ drives a capacitive-feedback gain stage of 40 dB around a two-stage Miller
 OTA with a nulling resistor. A continuous-time comparator with 4 mV of
 hysteresis compares the amplified signal with the hub's threshold and raises
 WAKE. A sequencer in the 1.2 V core domain wakes the channel from power-down
-in 15 us on the hub's 1 MHz clock.
+in 15 to 16.4 us on the hub's 1 MHz clock.
 
 Pins
 ----
@@ -64,6 +64,29 @@ Pins
      - output
      - core
      - comparator decision, synchronised to CLK and gated by READY
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VCORE
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - IREF
+     - 1.0 uA into the pin while EN is high
+   * - vth (VTH - VCM)
+     - 20 to 200 mV, nominal 40 mV
+   * - CLK
+     - 1 MHz
+   * - Microphone
+     - 400 ohm source impedance, DC level 0.5 to 1.2 V
 
 Operation
 ---------
@@ -330,7 +353,7 @@ ss_hot and 119.6 dB at ff_hot.
 Curves
 ------
 
-Closed-loop gain from the microphone source at tt (``ac`` bench, schematic with the extracted OTA):
+Closed-loop gain and phase from the microphone source at tt, inverting (``ac`` bench, schematic with the extracted OTA):
 
 .. image:: plots/gain.png
 

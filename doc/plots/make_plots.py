@@ -38,10 +38,22 @@ def save(plot, name):
 def gain(folder):
     table = read_table(os.path.join(folder, "ac", "tt", "ac.txt"))
     frequencies = [complex(f).real for f in table["frequency"]]
+    gains = [complex(g) for g in table["gain"]]
     plot, axis = figure()
-    axis.semilogx(frequencies, [20 * math.log10(abs(g)) for g in table["gain"]])
+    axis.semilogx(frequencies, [20 * math.log10(abs(g)) for g in gains], label="magnitude (dB)")
+    phases = []
+    for g in gains:
+        value = math.degrees(math.atan2(g.imag, g.real))
+        if phases and value - phases[-1] < -180:
+            value += 360
+        elif phases and value - phases[-1] > 180:
+            value -= 360
+        phases.append(value)
+    phase = axis.twinx()
+    phase.semilogx(frequencies, phases, color="tab:orange", label="phase (deg)")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
+    phase.set_ylabel("phase (deg)")
     axis.set_title("closed-loop gain, microphone source to output, tt")
     save(plot, "gain.png")
 

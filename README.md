@@ -6,7 +6,7 @@ capacitive-feedback gain stage built around a two-stage OTA, compensated by a
 Miller capacitor with a series nulling resistor. A continuous-time comparator
 with 4 mV of hysteresis compares the amplified signal with the hub's threshold
 and raises WAKE. A sequencer on the hub's 1.2 V core supply wakes the channel
-from power-down in 15 us, and in power-down the macro draws nanoamps. The OTA
+from power-down in 15 to 16.4 us, and in power-down the macro draws nanoamps. The OTA
 with its Miller network is drawn, and every bench of the channel simulates
 its extracted netlist.
 
@@ -104,9 +104,11 @@ and its flow):
 
 Records too long for CI are make targets whose results the design notes
 record: `make overload-run` (the plan's overload case, a 50 ms burst of
-30 mV peak with the sequencer in the loop, about an hour a run) and
+30 mV peak with the sequencer in the loop, about an hour a run),
 `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges that the sign-off corners leave out).
+specification's ranges that the sign-off corners leave out) and
+`make records` (the model's false-trigger rate and burst detection, from the
+parameters that the model bench fitted at each corner of the last run).
 
 `make plots` redraws the datasheet's curves from the last whole run and the
 layout picture from the built GDS.
@@ -122,6 +124,7 @@ layout picture from the built GDS.
 | `benches/` | ngspice testbenches, one per sign-off bench, the shared hub model, and `seq/`, the sequencer's self-checking bench and reset test |
 | `flow/` | the sequencer through the stock OpenROAD flow, and its timing |
 | `lwmeas/` | measurements on the benches' tables, run after each deck |
+| `lwmodel/` | the channel's Python model, its fitting bench and its long records |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `long/` | configurations for the runs too long for CI, which include the sign-off one |
 | `tests/` | unit tests of the measurements and scripts, and the planted faults |
