@@ -412,8 +412,10 @@ middle node through an NMOS follower and an equal NMOS diode on one source
 follower up, a diode down to the gates), so that K is a scaled copy of bias
 currents with the PMOS threshold cancelled. A bias cell copied IREF into three
 lines and switched seven more units into the K line for the fast setting. Its
-corners were 11.1 to 13.4 Hz (listen) and 93 to 116 Hz (fast) over the four
-corners (``ac``, schematic with the extracted OTA), within the plan's windows.
+corners were 11.1 to 13.0 Hz (listen) and 90 to 108 Hz (fast) at tt, ss_hot
+and ff_hot (``ac``, schematic with the extracted OTA, whole signoff run), and
+10.1 to 16.0 Hz in 30 mismatch samples at tt, within the plan's windows; the
+ss_cold run found no operating point (B4).
 It then failed in the channel as follows, and was taken out of the macro.
 
 .. list-table::
