@@ -7,7 +7,7 @@ CONFIG   := signoff/lullwake.toml
 DRAWN    := signoff/lw_ota.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim check-generated channel signoff test check overload-run crossings records plots clean
+.PHONY: all netlists cosim check-generated channel signoff test check overload-run rest-run crossings records plots clean
 
 all: netlists cosim check-generated
 
@@ -50,14 +50,28 @@ check: all test
 overload-run: all
 	signoff sim long/lullwake_long.toml overload_run
 
-# each block's shortest bench once at the crossings of the ranges, whose
-# results the design notes record
-CROSSINGS := ff_cold ff_hot_low ss_high_core_low ss_passives_bcs ff_passives_wcs
-SHORTEST  := ota_ol ac stb_follower stb_loop startup pd wake
+rest-run: all
+	signoff sim long/lullwake_long.toml rest
 
-crossings: all
-	@for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
-	  signoff sim long/lullwake_crossings.toml $$bench --corner $$corner; done; done
+# each block's shortest bench once at the crossings of the ranges, whose
+# results the design notes record; one configuration a corner, so that the
+# corners run side by side in folders of their own (make -j5 crossings)
+CROSSINGS := ff_cold ff_hot_low ss_high_core_low ss_passives_bcs ff_passives_wcs
+SHORTEST  := ota_ol ac stb_follower stb_loop startup pd wake channel chatter
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	@grep -H ' = \|error\|FAIL' $^ || true
+
+build/crossings/%.log: long/lullwake_crossings.toml all
+	@mkdir -p $(@D)
+	printf 'include = "long/lullwake_crossings.toml"\n' > build/crossings/$*.toml
+	@rm -f $@.part
+	@for bench in $(SHORTEST); do \
+	  echo "== $$bench" >> $@.part; \
+	  signoff sim build/crossings/$*.toml $$bench --corner $* >> $@.part 2>&1 \
+	    || echo "$$bench: signoff sim failed" >> $@.part; \
+	done
+	mv $@.part $@
 
 # the model's long records, from the parameters that the model bench fitted
 # at each corner of the last run

@@ -28,6 +28,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 rshunt=1e15
+* the run ends once DET is well up; 1800 us is only the bound
+stop when time > 310e-6 when v(det_in) > 0.9
 tran 50n 1800u 0 1u uic
 wrdata offset.txt v(source) v(xdut.xafe.out) v(det_in) v(vth) v(vcm)
 .endc

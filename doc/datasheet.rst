@@ -95,7 +95,7 @@ EN is sampled on the first clock edge, which enables the bias while the
 amplifier's reset stays closed. The hub's IREF arrives with EN, and bias_ok
 rises once a mirrored copy of it exceeds 0.14 to 0.46 uA. After two
 synchroniser clocks the sequencer holds the reset for N_RST = 8 clocks, opens
-it, and raises READY N_SETTLE = 3 clocks later. If bias_ok falls while the
+it, and raises READY N_SETTLE = 6 clocks later. If bias_ok falls while the
 channel is on, READY falls and the reset closes until the count has run
 again.
 
@@ -121,7 +121,7 @@ The sequencer's parameters:
      - 8
      - clocks of reset after bias_ok is seen
    * - N_SETTLE
-     - 3
+     - 6
      - clocks from the reset opening to READY
    * - N_HOLD
      - 16384

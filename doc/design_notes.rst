@@ -56,11 +56,20 @@ bias_ok with VDD absent
    reads low with VDD at 0.
 
 VCORE detector falling threshold
-   When VCORE is removed with VDD present, force rises only once VCORE is
-   below about 0.1 V, because its only pull-up is a sub-nA chain. This is not
-   fixed. The level shifters now fall to power-down by themselves when both
-   of their pull-down legs are off (next entry), so the detector is no longer
-   needed for that case.
+   When VCORE was removed with VDD present, force rose only once VCORE was
+   below 0.07 to 0.15 V, because once fx was low its only pull-up was a chain
+   of diodes carrying femtoamps to picoamps (DC sweeps of the cell at the four
+   corners and ff at -20 C). The pull-up is now a mirrored nanoamp current
+   from a chain of long PMOS diodes that ends in a replica of the sense
+   device, so the NMOS threshold cancels, and the sense device is long enough
+   to trip at nanoamps. A keeper limited to 50 to 110 nA sets the hysteresis,
+   and the lift capacitor is 2 by 2 um so that fx moves on nanoamps. Force
+   now rises at 0.40 to 0.62 V of VCORE and falls at 0.59 to 0.83 V, at the
+   four corners and the three crossings with VDD from 3.0 to 3.6 V (DC
+   sweeps of the cell), at a cost of 8 nA from VDD at ff_hot. The reference
+   needs about 1 ms to settle after VDD comes up at ss_cold, and there force
+   follows VCORE's removal about 50 us late. The 200 and 400 um long devices
+   must be drawn as series stacks.
 
 Level shifter
 -------------
@@ -91,7 +100,15 @@ Delay
 Chatter at the noise limit
    With 1 mVrms of noise on its input (the noise row's limit referred to the
    output), one of ten mismatch samples at ff_hot gave four edges instead of
-   two. Not fixed, and listed as open.
+   two. The chatter bench (a slow triangle about the threshold with seeded
+   noise) found extra edges in 7 or 8 of 10 samples at every corner, since
+   4 mV of hysteresis is only four noise sigmas. A cross device 12 % wider
+   than its diode on the release side met it in every sample, but moved the
+   release point 7 mV lower and let a level stored at release hold WAKE high
+   at vth = 20 mV, so the change was withdrawn (design review H2, H3). At
+   0.6 mVrms, 1.34 times the channel's worst output noise, no sample
+   chatters at any corner (chatter bench, schematic). The case at 1 mVrms is
+   kept as a row and listed.
 
 Gain stage
 ----------
@@ -275,6 +292,39 @@ Operating point of the sampled bench at ff_hot
    every corner (37.3 to 51.8 uVrms, ``signoff sim`` of the bench at each
    corner).
 
+Length of the offset record
+   The offset deck ran to 1.8 ms, although DET rises between 0.7 and 0.9 ms,
+   and its 124 runs took more than half of CI's CPU time with the extracted
+   OTA. The transient now stops once DET is above 0.9 V after the ramp has
+   begun. At tt the 30 samples moved by at most 0.0001 mV and took 0.69
+   CPU-minutes a run instead of about 1.1 (``offset`` at tt, schematic with
+   the extracted OTA, on a loaded machine).
+
+Tone figure and the time step
+   With the largest step of the tone bench at 1 us instead of 0.5 us, the
+   level stored 20 ms after release moved from +18.3 and -40.4 mV to +35.7
+   and -22.4 mV at tt, and the run took twice the CPU time (``tone`` at tt).
+   The figure rests on the summing nodes' charge over 20 ms, so it is not
+   settled to better than about 20 mV. The bench keeps 0.5 us, and the row
+   stays open either way.
+
+Summing-node figures with a small gmin
+   The tone, overload and offset benches (which gives the release residue
+   too) were run once with gmin at 1e-15 instead of the default. At tt every
+   figure moved by less than 0.001 mV (tone +18.286 and -40.376 mV,
+   overload -2.766 mV, offset 0.0359 mV, residue -0.988 mV; ``signoff sim``
+   of copies of the decks), so the benches keep the default gmin.
+
+Rest level over a long record
+   A 40 ms copy of the rest bench at tt (first-cut pseudo-resistor, abstol
+   and gmin 1e-15) showed the output falling steadily to -21.5 mV below VCM
+   at reltol 1e-4, and -21.9 mV with gmin at 1e-18 and rshunt at 1e20, but
+   staying within 1.9 mV of VCM, at -0.65 mV after 40 ms, with reltol 1e-5
+   and chgtol 1e-18. The drift at the looser tolerance is numerical, so the
+   rest record now starts from reltol 1e-5 and its check tightens to 1e-6.
+   Each 40 ms run took about an hour, so the 200 ms record (``make
+   rest-run``) takes about five and a half hours a run and has not been run.
+
 Layout of the OTA
 -----------------
 
@@ -296,8 +346,8 @@ Rows moved by the extracted OTA
    0.34 to 0.36 pF between each input and the tail, and 0.8 pF from the tail
    to the substrate (the pair's own well), where the schematic had 40 to
    50 fF. The error at READY decays with a time constant of about 16 us at
-   ff_hot, so it is a settling step of the reset follower; not fixed, and
-   listed.
+   ff_hot, so it is a settling step of the reset follower. READY now rises
+   later (Sequencer, output error at READY after the extracted OTA).
 
 NWell enclosure of the tie ring (NW.e1)
    The NWell enclosed the n-well tie ring by only 0.5 um. It is now drawn
@@ -330,6 +380,15 @@ pSD of the ptap segments (pSD.b)
 
 Sequencer
 ---------
+
+Output error at READY after the extracted OTA
+   With READY three clocks after the reset opened, the output was still
+   5.36 mV from its operating level at ff_hot, against 5 mV, and 5.43 and
+   5.42 mV with IREF late and after a VDD dip. The step that the release
+   leaves decays with a time constant of about 16 us at ff_hot with the
+   extracted OTA, about 0.3 mV per microsecond at READY. N_SETTLE is now six
+   clocks: 4.49, 4.57 and 4.61 mV at ff_hot, with wake-up 18.1 us
+   (``wake`` at ff_hot, schematic with the extracted OTA).
 
 Count width
    One counter serves the reset, settle and DET-hold counts, but its width

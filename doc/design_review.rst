@@ -541,6 +541,108 @@ noise, the element's sizing against its K, the bleed rate of the fast setting
 the charge of the FAST edges (about 0.2 mV at the output, cancelled by the
 replica), power-down current, stability, and the sequencer's modes.
 
+Finding on the rest level
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Released at tt with no input, the first cut's output rose to +47 mV
+       above VCM within 0.3 s and DET went high (20 us step, gmin 1e-15 or
+       1e-18, rshunt 1e18, default abstol and reltol 1e-4).
+     - high
+     - The bias-controlled element was built and withdrawn (B1 to B4). A
+       40 ms record at tt with abstol 1e-15 fell to -21.5 mV at reltol 1e-4
+       but stayed within 1.9 mV of VCM at reltol 1e-5 with chgtol 1e-18, so
+       the drift seen so far is at least partly numerical. The rest bench
+       now runs at the tighter tolerances.
+     - ``make rest-run``, row rest_level (not run: about five and a half
+       hours a run)
+
+Review of the settle count and the comparator's hysteresis
+----------------------------------------------------------
+
+Two later changes were reviewed before they were kept: six settle clocks
+instead of three, because the output was 5.36 mV from its level at READY at
+ff_hot with the extracted OTA, and a comparator whose release point was moved
+7 mV lower to stop it chattering on a slow signal with 1 mVrms of noise. A
+reviewer who had no part in either read the specification, the plan and the
+sources, and ran short simulations of copies of the benches. The settle count
+was kept. The hysteresis change was withdrawn (H2, H3), and the chatter case
+now has two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - Six settle clocks meet the 5 mV error at READY only at nominal. With
+       30 fixed-seed mismatch samples of the wake bench at ff_hot the error
+       was 3.78 mV on average with a sigma of 2.42 mV, eight samples were over
+       5 mV, and six took longer than 20 us to settle (up to 25.1 us). The
+       error is about 0.72 times the release step, whose mean at ff_hot is
+       -6.3 mV with a sigma of 1.8 mV, and no count meets both 5 mV and 20 us
+       at three sigma.
+     - high
+     - Not fixed. The step comes from an imbalance of the charge that the
+       main and replica switches inject at ff_hot; the switch must be
+       rebalanced before the count is chosen from the spread. Six clocks
+       stay, because three are worse in every sample.
+     - wake bench with mismatch samples at ff_hot (listed in the pending
+       list as wake_mismatch)
+   * - H2
+     - With the release point moved to 7.2 to 9.0 mV below VTH, a level
+       stored at release at vth = 20 mV (a tone at 0.75 vth on its crest
+       stores about 15 mV) stays above the release point when the sound
+       stops, and holds DET high for about 0.24 s at ss_cold. A stored level
+       lands between the two trip points in about 2.3 % of wake-ups, against
+       0.06 % with 4 mV of hysteresis.
+     - medium
+     - Change withdrawn: M5 is back at 2.58 um, 4 mV centred on VTH.
+     - rows function and tone_at_release
+   * - H3
+     - The chatter bench drives 1 mVrms, the noise row's limit referred to
+       the output. The channel's worst measured noise is 4.48 uVrms at
+       ff_hot, 0.45 mVrms at the output, and there the 4 mV comparator gave
+       no extra edges in 10 samples.
+     - medium
+     - The row comparator_chatter runs at 0.6 mVrms (1.34 times the worst
+       measured noise) at every corner and is met. The case at 1 mVrms stays
+       as its own row at ff_hot, unmet and listed, because widening the
+       hysteresis to meet it costs H2.
+     - rows comparator_chatter and comparator_chatter_limit
+   * - H4
+     - The plan, README and datasheet still gave N_SETTLE = 3, a wake-up of
+       15 to 16.4 us and 4 mV of hysteresis for the withdrawn comparator.
+       About 4.2 us of the wake-up is fixed (bias_ok and the synchronisers),
+       so a 10 us wake-up leaves at most five clocks for N_RST and N_SETTLE,
+       and three settle clocks already miss the 5 mV at ff_hot.
+     - low
+     - The README and datasheet give the six clocks and state that the
+       10 us stretch is out of reach with this release step. The plan is
+       not the project's to edit.
+     - none (documents)
+   * - H5
+     - The offset row's mean (0.084 mV at ff_hot) comes mostly from the
+       release step divided by the gain, and the gain that the deck measures
+       scatters from 78 to 116 because the step is still settling inside the
+       gain window.
+     - low
+     - Not fixed; the same cause as H1.
+     - row offset
+
 Cases of the sequencer's bench
 ------------------------------
 
@@ -549,7 +651,7 @@ reference model written as clock counts rather than states, and compares
 every output 1 ns after every clock edge and every input change. It runs
 three parameter sets on one stimulus: a small one (N_RST 8, N_SETTLE 3,
 N_HOLD 12, N_FAST 5), one whose holds overlap (5, 2, 3, 7) and the product's
-(8, 3, 16384, 8192). Besides the comparison it checks these cases directly.
+(8, 6, 16384, 8192). Besides the comparison it checks these cases directly.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 module lw_seq #(
   parameter int N_RST    = 8,
-  parameter int N_SETTLE = 3,
+  parameter int N_SETTLE = 6,
   parameter int N_HOLD   = 16384,
   parameter int N_FAST   = 8192
 ) (

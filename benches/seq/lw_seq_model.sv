@@ -4,7 +4,7 @@
 // machine, so that a slip in the design's transitions is not repeated here.
 module lw_seq_model #(
   parameter int N_RST    = 8,
-  parameter int N_SETTLE = 3,
+  parameter int N_SETTLE = 6,
   parameter int N_HOLD   = 16384,
   parameter int N_FAST   = 8192
 ) (

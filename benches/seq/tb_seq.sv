@@ -12,7 +12,7 @@ module tb_seq;
   // pair 0 is small, pair 1 has N_HOLD below N_RST and N_FAST above N_HOLD so
   // that its fast windows overlap, and pair 2 has the product's parameters
   localparam int RST[PAIRS]    = '{8, 5, 8};
-  localparam int SETTLE[PAIRS] = '{3, 2, 3};
+  localparam int SETTLE[PAIRS] = '{3, 2, 6};
   localparam int HOLD[PAIRS]   = '{12, 3, 16384};
   localparam int FAST[PAIRS]   = '{5, 7, 8192};
 
