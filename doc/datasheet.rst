@@ -7,7 +7,7 @@ drives a capacitive-feedback gain stage of 40 dB around a two-stage Miller
 OTA with a nulling resistor. A continuous-time comparator with 4 mV of
 hysteresis compares the amplified signal with the hub's threshold and raises
 WAKE. A sequencer in the 1.2 V core domain wakes the channel from power-down
-in 15 to 16.4 us on the hub's 1 MHz clock.
+in about 18 us on the hub's 1 MHz clock.
 
 Pins
 ----
@@ -106,8 +106,11 @@ faster setting of the pseudo-resistors. That setting is not in the macro yet,
 so FAST drives nothing, and a DET held high no longer re-runs the reset.
 
 EN or RST_N low clears every sequencer flop at once, so the channel drops to
-power-down with the clock stopped. With VCORE absent the level shifters fall
-to power-down by themselves and hold the bias lines clamped.
+power-down with the clock stopped. When VCORE falls below 0.40 to 0.62 V with
+VDD present, a detector forces every level shifter to power-down, and it
+releases them once VCORE is back above 0.59 to 0.83 V (DC sweeps of the
+cell over the corners, the crossings and VDD from 3.0 to 3.6 V). The shifters
+also fall to power-down by themselves with VCORE absent.
 
 The sequencer's parameters:
 
@@ -188,10 +191,10 @@ the passives at their matching extremes and vth = 40 mV unless stated.
      - dB
    * - Offset at the threshold, worst of mean +- 3 sigma
      - 0.2
-     - 0.099
-     - 0.054
-     - 0.060
-     - 0.171
+     - 0.084
+     - 0.046
+     - 0.051
+     - 0.146
      - mV
    * - Noise frozen by the reset, referred to the input (estimate)
      - 66
@@ -202,52 +205,52 @@ the passives at their matching extremes and vth = 40 mV unless stated.
      - uVrms
    * - Wake-up, EN to READY with the output settled
      - 20
-     - 15.11
-     - 15.03
-     - 15.13
-     - 16.43
+     - 18.20
+     - 17.98
+     - 18.16
+     - 17.99
      - us
    * - Output error at READY
      - +-5
-     - 0.80
-     - -2.04
-     - -1.74
-     - 5.36
+     - 0.65
+     - -1.67
+     - -1.52
+     - 4.32
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven up
      - +-10
-     - -2.77
-     - -2.15
-     - -2.92
-     - -3.96
+     - -3.01
+     - -2.02
+     - -2.98
+     - -3.92
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven down
      - +-10
-     - -3.83
-     - -3.09
-     - -3.96
-     - -5.14
+     - -3.75
+     - -2.88
+     - -4.09
+     - -5.10
      - mV
    * - Output step when the reset opens
      - +-10
-     - -0.99
-     - 2.35
-     - 1.72
+     - -0.97
+     - 2.34
+     - 1.71
      - -6.21
      - mV
    * - Level stored from a 0.75 vth tone at release, 20 ms on, positive crest (open)
      - +-10
-     - 18.3
-     - 22.2
+     - 18.0
+     - 23.2
      - 18.4
-     - 1.5
+     - 1.1
      - mV
    * - Level stored from a 0.75 vth tone at release, 20 ms on, negative crest (open)
      - +-10
-     - -40.4
+     - -41.4
      - -36.1
-     - -32.2
-     - -17.8
+     - -31.9
+     - -18.0
      - mV
    * - Bias start-up to 1 %
      - 10
@@ -258,10 +261,10 @@ the passives at their matching extremes and vth = 40 mV unless stated.
      - us
    * - Power-down current, VDD and IREF pins
      - 100
-     - 0.62
-     - 0.48
-     - 0.91
-     - 3.84
+     - 3.90
+     - 3.07
+     - 2.54
+     - 11.63
      - nA
    * - Core-supply current in power-down
      - reported
@@ -286,9 +289,20 @@ The active current from VDD is 114 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF 8 us late, IREF absent and a 20 us VDD dip behave as
 the sequencer intends at every corner (rows of ``signoff/lullwake.toml``).
-With the extracted OTA the output is still 5.4 mV from its level when READY
-rises at ff_hot, in each of those cases, against 5 mV; it settles with a time
-constant of about 16 us (open).
+READY rises six clocks after the reset opens, because with the extracted OTA
+the step that the release leaves settles with a time constant of about 16 us
+at ff_hot: the output is then 4.3 to 4.6 mV from its level there in those
+cases, against 5 mV. In 30 mismatch samples at ff_hot a quarter of the parts
+exceed 5 mV at READY (design review H1, open). The 10 us wake-up is out of
+reach with this step, since about 4.2 us go to bias_ok and the
+synchronisers.
+
+The comparator's hysteresis is 4 mV, centred on the threshold. With 0.6 mVrms
+of noise at its input, 1.34 times the channel's worst output noise, a slow
+signal crossing the threshold gives exactly one DET edge a crossing in every
+mismatch sample at every corner (row comparator_chatter). With 1 mVrms, the
+noise limit referred to the output, 3 of 10 samples at ff_hot give two extra
+edges (open).
 
 A 100 Hz tone at 2.5 times the threshold holds DET high for about 3.7 ms of
 each cycle: WAKE follows the tone, READY stays high, and a 5 kHz burst at
@@ -312,7 +326,7 @@ only the pseudo-resistors let it go. Their high-pass corner is not bounded
 from below: the model bench fits 0.19 Hz at tt, 0.12 Hz at ss_cold, 1.6 Hz at
 ss_hot and 10.6 Hz at ff_hot. A 1 kHz tone at 0.75 times the threshold with
 its crest at the opening leaves the output swinging about a level 18 to
-40 mV from VCM at tt, ss_cold and ss_hot 20 ms later, and up to 18 mV at
+41 mV from VCM at tt, ss_cold and ss_hot 20 ms later, and up to 18 mV at
 ff_hot (``tone`` bench, row tone_at_release, open). While it lasts, a stored
 level of that size moves the effective threshold.
 

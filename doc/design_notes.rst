@@ -101,8 +101,10 @@ Chatter at the noise limit
    With 1 mVrms of noise on its input (the noise row's limit referred to the
    output), one of ten mismatch samples at ff_hot gave four edges instead of
    two. The chatter bench (a slow triangle about the threshold with seeded
-   noise) found extra edges in 7 or 8 of 10 samples at every corner, since
-   4 mV of hysteresis is only four noise sigmas. A cross device 12 % wider
+   noise) found extra edges in 7 or 8 of 10 samples at every corner in its
+   first runs, and in 3 of 10 at ff_hot in the whole run, whose mismatch
+   draws differ since the VCORE detector changed, because 4 mV of
+   hysteresis is only four noise sigmas. A cross device 12 % wider
    than its diode on the release side met it in every sample, but moved the
    release point 7 mV lower and let a level stored at release hold WAKE high
    at vth = 20 mV, so the change was withdrawn (design review H2, H3). At
@@ -387,8 +389,9 @@ Output error at READY after the extracted OTA
    5.42 mV with IREF late and after a VDD dip. The step that the release
    leaves decays with a time constant of about 16 us at ff_hot with the
    extracted OTA, about 0.3 mV per microsecond at READY. N_SETTLE is now six
-   clocks: 4.49, 4.57 and 4.61 mV at ff_hot, with wake-up 18.1 us
-   (``wake`` at ff_hot, schematic with the extracted OTA).
+   clocks: 4.32, 4.58 and 4.59 mV at ff_hot, with wake-up 18.0 to 18.2 us
+   over the corners (whole signoff run, schematic with the extracted OTA).
+   The margin holds at nominal only (design review H1).
 
 Count width
    One counter serves the reset, settle and DET-hold counts, but its width
@@ -430,4 +433,105 @@ Density rules on a lone block
    The kit's KLayout deck flags 15 global density and coverage rules on a
    block without fill. The chip's fill settles them, so the script lists
    them and does not count them as violations.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at five crossings of
+the specification's ranges that the sign-off corners leave out: ff at -20 C
+and 3.6 V (ff_cold), ff at 85 C and 3.0 V (ff_hot_low), ss at 27 C and 3.6 V
+with VCORE at 1.08 V (ss_high_core_low), and the passives against the
+transistors, ss at 85 C and 3.0 V with bcs passives (ss_passives_bcs) and ff
+at -20 C and 3.6 V with wcs passives (ff_passives_wcs). Every row was met
+except the chatter case at 1 mVrms, which misses at every corner and is
+listed. No block was changed for them. Figures are from that run (schematic
+with the extracted OTA), with the circuits as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_cold
+     - ff_hot_low
+     - ss_high_core_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - OTA DC gain (dB)
+     - 125.2
+     - 119.4
+     - 121.9
+     - 121.9
+     - 123.5
+   * - Gain at 1 kHz (dB)
+     - 39.88
+     - 39.86
+     - 39.87
+     - 39.85
+     - 39.89
+   * - Follower phase margin (deg)
+     - 69.8
+     - 60.7
+     - 75.9
+     - 57.4
+     - 80.4
+   * - Loop phase margin (deg)
+     - 90.6
+     - 90.5
+     - 90.6
+     - 90.5
+     - 90.6
+   * - Bias start-up (us)
+     - 2.14
+     - 2.50
+     - 2.47
+     - 2.94
+     - 2.26
+   * - Power-down current (nA)
+     - 7.78
+     - 5.76
+     - 4.48
+     - 2.54
+     - 7.78
+   * - Core-supply leakage (nA)
+     - 1.57
+     - 33.9
+     - 0.06
+     - 0.58
+     - 1.57
+   * - Wake-up (us)
+     - 18.04
+     - 18.02
+     - 18.14
+     - 18.23
+     - 17.99
+   * - Output error at READY (mV)
+     - 3.63
+     - 1.21
+     - 0.76
+     - -1.15
+     - 2.40
+   * - Active current (uA)
+     - 118.7
+     - 112.7
+     - 115.1
+     - 111.5
+     - 118.7
+   * - Wrong decisions, vth 20, 40 and 200 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Chatter samples of 10 with extra edges, 0.6 / 1 mVrms
+     - 0 / 3
+     - 0 / 3
+     - 0 / 2
+     - 0 / 2
+     - 0 / 3
+
+The follower's margin is lowest with slow transistors and fast passives
+(57.4 deg against 55); why that pairing is the worst was not studied. The
+wake cases with IREF 8 us
+late and after a VDD dip gave errors within 0.1 mV of the plain wake-up at
+each crossing, and READY stayed low with IREF absent.
 

@@ -6,7 +6,7 @@ capacitive-feedback gain stage built around a two-stage OTA, compensated by a
 Miller capacitor with a series nulling resistor. A continuous-time comparator
 with 4 mV of hysteresis compares the amplified signal with the hub's threshold
 and raises WAKE. A sequencer on the hub's 1.2 V core supply wakes the channel
-from power-down in 15 to 16.4 us, and in power-down the macro draws nanoamps. The OTA
+from power-down in about 18 us, and in power-down the macro draws nanoamps. The OTA
 with its Miller network is drawn, and every bench of the channel simulates
 its extracted netlist.
 
@@ -29,9 +29,8 @@ its extracted netlist.
 ## Results
 
 The channel's figures are from one `signoff run signoff/lullwake.toml` of
-the circuits and benches as committed here, except the model bench, which was
-added after that run and gave its figures in `signoff sim` runs at each
-corner, and the last row, from `make overload-run` on the circuits of commit
+the circuits and benches as committed here, in a clean clone by `.ci/run`,
+except the last row, from `make overload-run` on the circuits of commit
 2842fac. Every block is simulated from its schematic netlist except the OTA,
 which is simulated from its extracted layout (capacitance only); the worst
 corner is named.
@@ -43,23 +42,25 @@ corner is named.
 | OTA phase margin, reset follower at VCM = 1.3 V | at least 55 deg | 65.2 deg | ff_hot |
 | OTA phase margin, 40 dB loop | at least 55 deg | 90.5 deg | ff_hot |
 | OTA open-loop DC gain, in the channel | at least 80 dB | 119.3 dB | ff_hot |
-| Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | 0.171 mV | ff_hot |
-| Wake-up, EN to READY with the output settled | at most 20 us | 16.4 us | ff_hot |
+| Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | 0.146 mV | ff_hot |
+| Wake-up, EN to READY with the output settled | at most 20 us | 18.2 us | tt |
 | Active current | at most 200 uA at tt | 114 uA | tt |
-| Power-down current, VDD and IREF pins | at most 100 nA | 3.8 nA | ff_hot |
+| Power-down current, VDD and IREF pins | at most 100 nA | 11.6 nA | ff_hot |
 | Core-supply leakage in power-down (reported) | none | 41 nA | ff_hot |
 | Bias start-up to 1 % | at most 10 us | 3.1 us | ss_cold |
 | Wrong decisions of the whole channel, vth 20 and 200 mV | 0 | 0 | every corner |
 | Model against transistors, input noise (model bench) | +-1.5 dB | -0.16 dB | ss_cold |
 | Sequencer bench and reset test | 0 failures, 0 unknowns | 0, 0 | |
 | Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.69 ns, 0.109 ns | slow and fast Liberty |
-| Output error at READY, own row | +-5 mV | 5.36 mV (open) | ff_hot |
-| IREF 8 us late, IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | 5.43 and 5.42 mV of error at ff_hot (open), READY as intended | every corner |
+| Output error at READY, own row | +-5 mV | 4.32 mV | ff_hot |
+| IREF 8 us late, IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | 4.58 and 4.59 mV of error at ff_hot, READY as intended | every corner |
 | Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 53.0 uVrms | ff_hot |
 | Output step when the reset opens, own row | +-10 mV | -6.21 mV | ff_hot |
-| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | -5.14 mV | ff_hot |
+| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | -5.10 mV | ff_hot |
 | 100 Hz tone above the threshold, then a burst: wrong decisions, own row | 0 | 0 | every corner |
-| Level stored from a 0.75 vth tone at release, 20 ms on, own row | +-10 mV | -40.4 mV (open) | tt |
+| Level stored from a 0.75 vth tone at release, 20 ms on, own row | +-10 mV | -41.4 mV (open) | tt |
+| Comparator chatter, 10 samples, 0.6 mVrms of noise, own row | 0 extra edges | 0 | every corner |
+| Comparator chatter, 10 samples, 1 mVrms (the noise limit), own row | 0 extra edges | 2 in 3 samples (open) | ff_hot |
 | Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | -26.6 mV (open, schematic OTA) | ss_hot |
 
 The drawn OTA alone (`signoff run signoff/lw_ota.toml`) passes DRC and LVS
@@ -67,10 +68,11 @@ with netgen, its extracted open-loop gain is 119.6 to 123.1 dB over the
 corners, and it covers 64052 um2 (361.6 by 177.1 um). The project's own rule
 measurements find every N+ area within 19.1 um of a substrate tie.
 
-The stretch rows read 4.48 uVrms of noise against 6 (met) and 16.4 us of
-wake-up against 10 (missed). Three rows moved past their limits when the
-extracted OTA replaced the schematic: the output is 5.4 mV from its level when
-READY rises at ff_hot, against 2.9 mV before. The tone stored at release and
+The stretch rows read 4.48 uVrms of noise against 6 (met) and 18.2 us of
+wake-up against 10 (missed, and out of reach while the release step settles
+with a time constant of about 16 us at ff_hot). READY rises six clocks after
+the reset opens so that the output is within 5 mV of its level at nominal;
+with mismatch at ff_hot a quarter of the parts are not (listed). The tone stored at release and
 the level left by a long overload are the macro's known limitations, because
 the first cut's pseudo-resistor corner is not bounded from below. Revision 3's
 balanced pseudo-resistor, meant to bound it, was built and withdrawn; the
@@ -105,7 +107,9 @@ and its flow):
 Records too long for CI are make targets whose results the design notes
 record: `make overload-run` (the plan's overload case, a 50 ms burst of
 30 mV peak with the sequencer in the loop, about an hour a run),
-`make crossings` (each block's shortest bench at the crossings of the
+`make rest-run` (the output's rest level 200 ms after release with no
+input, with tightened tolerances, about five and a half hours a run),
+`make -j5 crossings` (each block's shortest bench at the crossings of the
 specification's ranges that the sign-off corners leave out) and
 `make records` (the model's false-trigger rate and burst detection, from the
 parameters that the model bench fitted at each corner of the last run).
