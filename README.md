@@ -51,7 +51,7 @@ corner is named.
 | Wrong decisions of the whole channel, vth 20 and 200 mV | 0 | 0 | every corner |
 | Model against transistors, input noise (model bench) | +-1.5 dB | -0.16 dB | ss_cold |
 | Sequencer bench and reset test | 0 failures, 0 unknowns | 0, 0 | |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.69 ns, 0.109 ns | slow and fast Liberty |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.70 ns, 0.115 ns | slow and fast Liberty |
 | Output error at READY, own row | +-5 mV | 4.32 mV | ff_hot |
 | IREF 8 us late, IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | 4.58 and 4.59 mV of error at ff_hot, READY as intended | every corner |
 | Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 53.0 uVrms | ff_hot |
