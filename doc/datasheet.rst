@@ -319,9 +319,9 @@ sequencer in the loop, the rest level 20 ms later was within 3.1 mV of its
 level before at tt and ss_cold, 7.1 mV at ff_hot, and 26.6 mV below it at
 ss_hot, for either sign of the last half-cycle (``make overload-run`` on the
 schematic OTA and the circuits of commit 2842fac, one run at each corner
-outside CI). Run again at ss_hot on the circuits as committed, with the
-extracted OTA, it gave -0.12 mV (last half-cycle up) and -0.71 mV (down);
-the other corners have not been run again, so the case stays open.
+outside CI). Run again on the circuits as committed, with the extracted OTA,
+it leaves +25.3 mV at tt, +28.8 mV at ss_cold, -0.7 mV at ss_hot and +7.6 mV
+at ff_hot at worst, so the case stays open.
 
 Known limitation: sound present when the reset opens is stored on Cin, and
 only the pseudo-resistors let it go. Their high-pass corner is not bounded

@@ -153,13 +153,16 @@ Overload run of the budget
    at ff_hot. Not fixed: the bounded pseudo-resistor corner of the next
    entry, or a low-side detector that also starts the N_HOLD count, changes
    the plan (design review S3).
-   Run again at ss_hot with the extracted OTA, the sequencer that no longer
-   re-runs the reset after N_HOLD and the circuits of this release, the rest
-   level was -0.12 mV (output last driven up) and -0.71 mV (down), against
-   10 mV (``signoff sim`` of the overload_run bench at ss_hot, 49 minutes
-   for the two runs side by side). Which change removed the -26 mV was not
-   studied, and the figure's sensitivity to the time step was not checked,
-   although the tone bench's moves by about 20 mV.
+   Run again at every corner with the extracted OTA, the sequencer that no
+   longer re-runs the reset after N_HOLD and the circuits of this release,
+   the rest level was +25.3 and +25.3 mV at tt, +28.8 and +27.1 mV at
+   ss_cold, -0.12 and -0.71 mV at ss_hot, and +7.6 and +6.8 mV at ff_hot
+   (output last driven up, then down), against 10 mV (``signoff sim`` of the
+   overload_run bench at each corner, 45 to 50 minutes a run with four to six
+   runs side by side). The level left is now above VCM. Why the sign and the
+   worst corner changed was not studied, and the figure's sensitivity to the
+   time step was not checked, although the tone bench's moves by about
+   20 mV.
 
 Tone stored at release
    With a 1 kHz tone of 0.3 mV peak (0.75 times the threshold referred to

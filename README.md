@@ -60,7 +60,7 @@ corner is named.
 | Level stored from a 0.75 vth tone at release, 20 ms on, own row | +-10 mV | -41.4 mV (open) | tt |
 | Comparator chatter, 10 samples, 0.6 mVrms of noise, own row | 0 extra edges | 0 | every corner |
 | Comparator chatter, 10 samples, 1 mVrms (the noise limit), own row | 0 extra edges | 2 in 3 samples (open) | ff_hot |
-| Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | -0.71 mV at ss_hot with the extracted OTA; -7.1 mV at ff_hot on the schematic OTA of 2842fac, not run again (open) | ss_hot, ff_hot |
+| Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | +28.8 mV (open) | ss_cold |
 
 The drawn OTA alone (`signoff run signoff/lw_ota.toml`) passes DRC and LVS
 with netgen, its extracted open-loop gain is 119.6 to 123.1 dB over the
@@ -105,7 +105,7 @@ and its flow):
 
 Records too long for CI are make targets whose results the design notes
 record: `make overload-run` (the plan's overload case, a 50 ms burst of
-30 mV peak with the sequencer in the loop, about an hour a run),
+30 mV peak with the sequencer in the loop, about 50 minutes a run),
 `make rest-run` (the output's rest level 200 ms after release with no
 input, with tightened tolerances, about five and a half hours a run),
 `make -j5 crossings` (each block's shortest bench at the crossings of the
