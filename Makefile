@@ -45,7 +45,7 @@ check: all test
 	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
-# runs longer than CI allows (about an hour each), whose results the design
+# runs longer than CI allows (45 minutes to hours each), whose results the design
 # notes record
 overload-run: all
 	signoff sim long/lullwake_long.toml overload_run

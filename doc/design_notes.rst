@@ -70,6 +70,10 @@ VCORE detector falling threshold
    needs about 1 ms to settle after VDD comes up at ss_cold, and there force
    follows VCORE's removal about 50 us late. The 200 and 400 um long devices
    must be drawn as series stacks.
+   Two intermediate versions failed in cell and bench runs: letting force
+   switch in a stronger sense device made its edge creep for about 12 us,
+   and a first inverter of 0.3/2 um made the stb_loop operating point fail
+   at tt. Neither is kept, and the first inverter is now 0.3/1 um.
 
 Level shifter
 -------------
