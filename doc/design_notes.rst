@@ -273,6 +273,41 @@ Start-up from power-down
    about 140 us to reach its level, and meanwhile the element's middle node
    was carried up to 2.8 V with its gates. Not fixed (design review B3).
 
+Scaled transconductor, not yet in the macro
+-------------------------------------------
+
+The second bounded pseudo-resistor was built and simulated in the whole
+channel, and is kept out of the macro for now because its benches did not yet
+run clean at every mismatch sample. The element senses its driven end
+against the summing node with a PMOS pair in weak inversion and mirrors each
+branch current down by about 2000 onto the summing node (sink through NMOS,
+source through a PMOS pair on its own rail 0.8 V above VCM, so that no drain
+at VDD leaks into the summing node). Its tail is a long copy of vbp, about
+2 nA, and 9.8 times that in the fast setting. The sequencer held FAST while
+the reset was closed and reloaded the fast window on every clock with DET
+high. A reviewer who had no part in it found four faults before it was built
+(PMOS drain leakage from a well at VDD, divisions set by W/L, sourced and
+sunk limits parting over the corners, the offset budget), and each was fixed
+in the element as built.
+
+With it the whole run (schematic blocks with the extracted OTA) met every
+row that it ran to a figure, except the comparator chatter at 1 mVrms, which
+was open before: listen corner 11.1 to 16.9 Hz over the corners
+and 14.0 to 16.2 Hz in 30 mismatch samples at tt, fast corner 87 to 115 Hz,
+the tone at release within 5.74 mV of VCM 20 ms on at every corner with no
+DET edge after the fast window, a burst after the fast window caught at every
+corner, gain 39.71 dB at worst, noise 4.56 uVrms at worst, wake-up error
+1.91 mV at worst, power-down 12.2 nA at ff_hot. ``make overload-run`` left at
+most 7.41 mV at every corner and sign. The offset bench failed: 6 of 120
+mismatch runs stopped during the supply ramp with the time step too small on
+the nodes of the macro's core-domain cells, which the added FAST shifter and
+its output cell share. Wiring loads and a slower ramp moved the failures to
+other samples rather than removing them, and the whole run then took 313
+CPU-minutes (45 minutes on 8 cores) against CI's aim of 200, mostly from the
+channel bench's bursts after the fast window. The element, the sequencer's
+rules and the benches are on the branch ``transconductor`` of the checkout
+where they were built.
+
 Benches
 -------
 
