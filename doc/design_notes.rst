@@ -306,7 +306,96 @@ other samples rather than removing them, and the whole run then took 313
 CPU-minutes (45 minutes on 8 cores) against CI's aim of 200, mostly from the
 channel bench's bursts after the fast window. The element, the sequencer's
 rules and the benches are on the branch ``transconductor`` of the checkout
-where they were built.
+where they were built. The figures above are from a whole ``signoff run`` of
+that branch (schematic blocks with the extracted OTA), the offset row aside,
+which is from ``signoff sim`` runs of the offset bench at each corner.
+
+The failures met while it was built follow. Where an entry says "now", it
+describes the branch.
+
+Division set by width over length
+   The first sizing divided each branch by 2300 from 20/5 um diodes into
+   0.42/240 um output devices. The sourced limit came out 2.7 times the sunk
+   one at tt (1.56 against 0.57 pA), with 0.5 pA flowing at zero input. The
+   narrow output devices do not scale from the wide diodes, and the NMOS and
+   PMOS paths scale differently. Each division is now one 0.5/8 um unit
+   device counted 48 times in parallel in the diode and 48 times in series
+   in the output, and the PMOS output is shortened by the ratio that the
+   sweeps found (340 against 384 um). The limits then match within 0.95 to
+   1.09 at the five corners.
+
+PMOS output leaking from a well at VDD
+   With its well at VDD, the off PMOS output device leaked 0.85 pA into b at
+   ff_hot (0.5/192 um, gate at VDD; 1.5 pA with the gate 0.4 V above it),
+   more than the element carries in the listen setting. The PMOS diode and
+   output now sit on a rail about 0.8 V above VCM (a 40 nA source from vbp
+   into an NMOS diode to VCM), with their wells on it.
+
+Operating point at ss_cold
+   The ``ac``, ``noise``, ``stb_loop``, ``stb_follower`` and ``sampled``
+   benches found no operating point at ss_cold: the element's inner nodes
+   carry nanoamps and gmin stepping fails on them. A starting guess for the
+   five inner nodes of both elements (.nodeset) fixed it, at every corner.
+
+Gain and corners after enlarging the element
+   Enlarging the pair to 10/10 um and the division's units to 8 um long, to
+   bring the element's offset from 2.04 to 1.45 mV sigma (30 samples of one
+   cell at tt), lowered the gain at 1 kHz by about 0.05 dB, to 39.71 dB at
+   ff_hot, and the fast corner to 77 Hz at ss_hot. The tails were shortened
+   by 13 %, which gave 11.1 to 16.9 Hz (listen) and 87 to 115 Hz (fast) over
+   the corners (``ac``).
+
+Low-pitched tone across the end of the fast window, again
+   With the element in the macro and FAST ending 8192 clocks after the
+   release, the ``burst`` case of B1 missed its 5 kHz burst at tt (one wrong
+   decision). The sequencer now reloads the fast window on every clock with
+   DET high, so it ends 8192 clocks after the tone's last crest, and the
+   same bench made no wrong decision at tt.
+
+Fast level shifter in power-down
+   FAST was first to be high whenever the reset is closed, power-down
+   included. The shifter that carries it draws about 1.6 uA while its input
+   is high, which would have broken the power-down row, so FAST is high
+   while the reset is closed only with EN and RST_N high, and the reset test
+   now fails on any output other than the power-down levels while EN or
+   RST_N is low.
+
+Offset runs stalled at power-up
+   In the whole run with the FAST shifter and its output cell added, 6 of
+   the 30 mismatch samples of the ``offset`` bench at ss_cold stopped at
+   0.36 us, during the supply ramp, with the time step too small on
+   seq_bias_en or seq_fast, the inputs of the macro's output cells, which
+   the bench drove through 50 ohm with no capacitance. 20 fF of wiring on
+   those nodes left 1 sample stopped, now on det_in; starting the core
+   supply once VDD is half up left 2, and 20 fF on det_in and bias_ok_in as
+   well (5 fF before) left 1. The offset bench now ramps VDD over 6 us and
+   the core supply from 3 to 6 us, with which each of the seven samples
+   that had stopped ran through (copies of their decks), and so did the
+   whole corner (``signoff sim`` of ``offset`` at ss_cold). The bias is
+   enabled at 3 us as before, and the reset opens at 40 us. Not fixed: in
+   the clean-clone CI of the branch, 6 of the 120 runs stopped again, at
+   other samples and corners (tt sample 11 at 4.7 us, on det_in), so the
+   element stays out of the macro until the offset bench starts the core
+   cells in a way that does not stall.
+
+Largest step of the clocked benches
+   The channel bench with bursts after the fast window runs 12.4 ms with the
+   1 MHz clock, about four times as long as before. With a largest step of
+   1 us the bridges missed clock edges and READY never rose (copy of the
+   deck at tt). At 0.4 us, under half a clock period, the decisions were
+   those of the 0.25 us run, READY rose 0.17 us later, and the run had a
+   third fewer points, so ``channel``, ``burst`` and ``burst_late`` run at
+   0.4 us. reltol 3e-4 instead of 1e-4 saved nothing (790 s against 771 s).
+
+Fast window in the burst benches
+   A whole cycle of 100 Hz in the fast setting trips DET again near its
+   end, so the window it extends runs to about 18 ms, and a burst meant to
+   come after the window at 13.3 ms came inside it (``burst_late`` at tt,
+   FAST still high at the end of the record, which the measurement reports
+   as an error). The late case now plays half a cycle of the sign that
+   drives the output up, which leaves the largest level behind it, and its
+   burst comes at 11.3 ms, after the window ends at 10.7 to 11.1 ms (whole
+   run, every corner).
 
 Benches
 -------
