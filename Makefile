@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := lw_bias lw_pdsw lw_ota lw_pseudores lw_rstsw lw_comp lw_ls
+CELLS    := lw_bias lw_pdsw lw_ota lw_pseudores lw_psbias lw_rstsw lw_comp lw_ls
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/cosim/lw_seq_cosim.so
 CONFIG   := signoff/lullwake.toml

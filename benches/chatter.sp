@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 
 xiref irefp vdd tb_iref_steady
-xbias irefp vbp vbpc vbn vbnc vcm pd force vcore vdd 0 tb_bias_on
+xbias irefp vbp vbpc vbn vbnc vcm tailf tailr rail pd force vcore vdd 0 tb_bias_on
 xvth vth vcm tb_threshold
 
 * triangle about the threshold, 15 mV each way, with periods of 1 ms, 3 ms

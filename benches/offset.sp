@@ -10,7 +10,7 @@ vcore vcore 0 pwl(0 0 2u {vcore})
 
 * no clock: the bias is enabled at 3 us and the reset opened at 40 us by
 * bench sources through the macro's own output cells
-xrelease seq_bias_en seq_amp_rst seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
+xrelease seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
 
 xiref irefp vdd tb_iref_steady
 xvth vth vcm tb_threshold
@@ -21,7 +21,7 @@ vmic source 0 pwl(0 0.8 100u 0.8 101u 0.8001 300u 0.8001 2300u 0.7981)
 xmic in source tb_microphone
 
 xdut in irefp vcm vth clk rst_n en ready wake
-+ seq_bias_en seq_amp_rst seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
++ seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ lw_ota open-loop dc gain
 vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 xiref irefp vdd tb_iref_steady
-xbias irefp vbp vbpc vbn vbnc vcm pd force vcore vdd 0 tb_bias_on
+xbias irefp vbp vbpc vbn vbnc vcm tailf tailr rail pd force vcore vdd 0 tb_bias_on
 
 xota vcm inn out vbp vbpc vbn vbnc vdd 0 lw_ota
 

@@ -20,7 +20,7 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
 
 * no clock: bias at 3 us, reset opened at 40 us
-xrelease seq_bias_en seq_amp_rst seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
+xrelease seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
 
 xiref irefp vdd tb_iref_steady
 xvth vth vcm tb_threshold
@@ -30,7 +30,7 @@ vmic source 0 0.8
 xmic in source tb_microphone
 
 xdut in irefp vcm vth clk rst_n en ready wake
-+ seq_bias_en seq_amp_rst seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
++ seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 
 * the summing nodes carry femtoamps over this record. gmin and rshunt are set
 * far below their defaults, which would outweigh the pseudo-resistors, and so

@@ -6,14 +6,14 @@ vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 
 xiref irefp vdd tb_iref_steady
-xbias irefp vbp vbpc vbn vbnc vcm pd force vcore vdd 0 tb_bias_on
+xbias irefp vbp vbpc vbn vbnc vcm tailf tailr rail pd force vcore vdd 0 tb_bias_on
 xreset rst rstb force vcore vdd 0 tb_reset closed=1
 
 vmic source 0 dc 0.8 ac 1
 xmic in source tb_microphone
 xvth vth vcm tb_threshold
 
-xgain in out out inn inp vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
+xgain in out out inn inp vcm rst rstb vbp vbpc vbn vbnc tailf tailr rail vdd 0 lw_gainstage
 xcomp out vth det pd vbp vbn vcore vdd 0 lw_comp
 cdet det 0 5f
 

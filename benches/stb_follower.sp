@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 
 xiref irefp vdd tb_iref_steady
-xbias irefp vbp vbpc vbn vbnc vcm_bias pd force vcore vdd 0 tb_bias_on
+xbias irefp vbp vbpc vbn vbnc vcm_bias tailf tailr rail pd force vcore vdd 0 tb_bias_on
 xreset rst rstb force vcore vdd 0 tb_reset closed=1
 cvcm vcm_bias 0 15p
 
@@ -17,7 +17,7 @@ xmic in source tb_microphone
 xvth vth vcm tb_threshold
 
 * probe between the ota output (y) and the network (x)
-xgain in x y inn inp vcm rst rstb vbp vbpc vbn vbnc vdd 0 lw_gainstage
+xgain in x y inn inp vcm rst rstb vbp vbpc vbn vbnc tailf tailr rail vdd 0 lw_gainstage
 vprobe x y dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 xcomp x vth det pd vbp vbn vcore vdd 0 lw_comp

@@ -45,11 +45,12 @@ rth source vth 10k
 
 * steady controls for benches without a clock: the sequencer's outputs as
 * levels behind 50 ohm, driving the macro's own output cells
-.subckt tb_awake seq_bias_en seq_amp_rst seq_ready seq_wake vcore
+.subckt tb_awake seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake vcore
 vbias drive_bias 0 {vcore}
 rbias drive_bias seq_bias_en 50
 vrst drive_rst 0 0
 rrst drive_rst seq_amp_rst 50
+rfast seq_fast 0 50
 rready seq_ready 0 50
 rwake seq_wake 0 50
 .ends tb_awake
@@ -57,12 +58,16 @@ rwake seq_wake 0 50
 * controls for benches without a clock that open the reset once: the bias
 * enabled at 3 us and the reset opened at 40 us, as the sequencer's outputs
 * behind 50 ohm, driving the macro's own output cells; the hub's pins held low
-* and the macro's outputs to the sequencer loaded
-.subckt tb_release seq_bias_en seq_amp_rst seq_ready seq_wake clk rst_n en det_in bias_ok_in
+* and the macro's outputs to the sequencer loaded. FAST rises with the bias and
+* falls at fast_end, 8192 clocks after the release unless a bench sets it.
+.subckt tb_release seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake clk rst_n en det_in bias_ok_in
++ fast_end=8232u
 vbias drive_bias 0 pwl(0 0 3u 0 3.002u {vcore})
 rbias drive_bias seq_bias_en 50
 vrst drive_rst 0 pwl(0 0 2u {vcore} 40u {vcore} 40.002u 0)
 rrst drive_rst seq_amp_rst 50
+vfast drive_fast 0 pwl(0 0 3u 0 3.002u {vcore} {fast_end} {vcore} {fast_end + 2n} 0)
+rfast drive_fast seq_fast 50
 rready seq_ready 0 50
 rwake seq_wake 0 50
 rclk clk 0 50
@@ -83,14 +88,19 @@ adac [dbias_en damp_rst dfast dready dwake] [bias_en amp_rst fast ready wake] da
 .model dac_out dac_bridge(out_low=0 out_high={vcore} t_rise=0.2n t_fall=0.2n)
 .ends tb_sequencer
 
-* bias switched on, for block benches: the enable through its level shifter
-.subckt tb_bias_on irefp vbp vbpc vbn vbnc vcm pd force vcore vdd vss
+* bias switched on, for block benches: the enable through its level shifter,
+* and the elements' tails and rail in the listen (fast=0) or fast setting
+.subckt tb_bias_on irefp vbp vbpc vbn vbnc vcm tailf tailr rail pd force vcore vdd vss fast=0
 vctl control 0 {vcore}
 rctl control enable 50
 xls enable en pd force vcore vdd vss lw_ls
 xpdsw irefp iref pd en force vcore vbp vbpc vbn vbnc vdd vss lw_pdsw
 xbias iref vbp vbpc vbn vbnc vcm bias_ok vcore vdd vss lw_bias
 cok bias_ok vss 15f
+vfast setting 0 {fast*vcore}
+rfast setting fastin 50
+xlsfast fastin fasth fastb force vcore vdd vss lw_ls
+xpsbias tailf tailr rail vbp fasth fastb vcm vdd vss lw_psbias
 .ends tb_bias_on
 
 * reset switch drive, closed or open, through the same shifter and inverter

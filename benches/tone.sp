@@ -10,7 +10,7 @@ vcore vcore 0 pwl(0 0 2u {vcore})
 
 * no clock: the bias is enabled at 3 us and the reset opened at 40 us by
 * bench sources through the macro's own output cells (tb_release)
-xrelease seq_bias_en seq_amp_rst seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
+xrelease seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake clk rst_n en det_in bias_ok_in tb_release
 
 xiref irefp vdd tb_iref_steady
 xvth vth vcm tb_threshold
@@ -23,7 +23,7 @@ bmic source 0 v = 0.8 + {crest} * level * cos(6.283185e3 * (time - 40u))
 xmic in source tb_microphone
 
 xdut in irefp vcm vth clk rst_n en ready wake
-+ seq_bias_en seq_amp_rst seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
++ seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""Closed-loop gain at 1 kHz from an AC sweep."""
+"""Closed-loop gain at 1 kHz and high-pass corner from AC sweeps."""
 
 import math
 import sys
@@ -17,16 +17,41 @@ def gain_at(frequencies, response, at=1e3):
     return interpolate(log_f, magnitudes, math.log10(at))
 
 
+def high_pass_corner(frequencies, response, reference=1e3):
+    """Highest frequency below `reference` where the gain is 3.01 dB under its value there."""
+    if len(frequencies) != len(response) or len(frequencies) < 2:
+        raise MeasureError("response needs at least two frequencies")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    target = gain_at(frequencies, response, reference) - 10 * math.log10(2)
+    below = [(f, 20 * math.log10(abs(value))) for f, value in zip(frequencies, response) if f <= reference]
+    for (f_low, g_low), (f_high, g_high) in zip(reversed(below[:-1]), reversed(below[1:])):
+        if g_low <= target < g_high:
+            return 10 ** interpolate([g_low, g_high], [math.log10(f_low), math.log10(f_high)], target)
+    raise MeasureError("the gain does not fall 3 dB inside the sweep")
+
+
+def sweep(folder, name):
+    table = read_table(f"{folder}/{name}")
+    frequencies = [complex(value).real for value in column(table, "frequency", name)]
+    return frequencies, [complex(value) for value in column(table, "gain", name)]
+
+
 def main():
     folder = signoff_dir()
     try:
-        table = read_table(f"{folder}/ac.txt")
-        frequencies = [complex(value).real for value in column(table, "frequency")]
-        gain = gain_at(frequencies, [complex(value) for value in column(table, "gain")])
+        listen = sweep(folder, "ac.txt")
+        fast = sweep(folder, "ac_fast.txt")
+        figures = {
+            "gain_1k_db": gain_at(*listen),
+            "fhp_hz": high_pass_corner(*listen),
+            "fhp_fast_hz": high_pass_corner(*fast),
+        }
     except MeasureError as problem:
         print(f"ac: {problem}", file=sys.stderr)
         return 1
-    emit("gain_1k_db", gain)
+    for name, value in figures.items():
+        emit(name, value)
     return 0
 
 
