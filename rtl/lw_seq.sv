@@ -3,7 +3,6 @@
 module lw_seq #(
   parameter int N_RST    = 8,
   parameter int N_SETTLE = 6,
-  parameter int N_HOLD   = 16384,
   parameter int N_FAST   = 8192
 ) (
   input  logic clk,
@@ -18,11 +17,9 @@ module lw_seq #(
   output logic wake
 );
 
-  // one count serves the reset, the settle and the DET hold, so it is sized
-  // for the longest of them
-  localparam int COUNT_LONGEST = N_HOLD > N_RST ? N_HOLD : N_RST;
-  localparam int COUNT_WIDTH   = $clog2((COUNT_LONGEST > N_SETTLE ? COUNT_LONGEST : N_SETTLE) + 1);
-  localparam int FAST_WIDTH    = $clog2(N_FAST + 1);
+  // one count serves the reset and the settle, so it is sized for the longer
+  localparam int COUNT_WIDTH = $clog2((N_RST > N_SETTLE ? N_RST : N_SETTLE) + 1);
+  localparam int FAST_WIDTH  = $clog2(N_FAST + 1);
 
   typedef enum logic [1:0] {
     WAIT_BIAS,
@@ -63,12 +60,10 @@ module lw_seq #(
   // wake-up sequence
   state_t                 state_next;
   logic [COUNT_WIDTH-1:0] count_next;
-  logic                   fast_start;
 
   always_comb begin
     state_next = state;
     count_next = count;
-    fast_start = 1'b0;
     if (!enabled || !bias_good) begin
       state_next = WAIT_BIAS;
       count_next = '0;
@@ -83,7 +78,6 @@ module lw_seq #(
           if (count >= COUNT_WIDTH'(N_RST)) begin
             state_next = SETTLE;
             count_next = COUNT_WIDTH'(1);
-            fast_start = 1'b1;
           end else begin
             count_next = count + 1'b1;
           end
@@ -98,17 +92,12 @@ module lw_seq #(
           end
         end
 
-        // a long DET raises the corner instead of closing the reset, so the
-        // channel keeps listening while a stored level bleeds away
+        // listening lasts until bias_ok, EN or RST_N drops it; DET acts on
+        // the fast window alone, so a level that holds DET high bleeds at
+        // the fast rate while the channel keeps listening
         LISTEN: begin
-          if (!det_high) begin
-            count_next = '0;
-          end else if (count >= COUNT_WIDTH'(N_HOLD - 1)) begin
-            count_next = '0;
-            fast_start = 1'b1;
-          end else begin
-            count_next = count + 1'b1;
-          end
+          state_next = LISTEN;
+          count_next = '0;
         end
 
         default: begin
@@ -119,7 +108,12 @@ module lw_seq #(
     end
   end
 
-  // fast window
+  // fast window: full while the reset is closed, so FAST is high there, and
+  // still full at the clock that opens it; reloaded on every clock that sees
+  // the synchronised DET high while it is open, and counted down otherwise,
+  // so FAST falls N_FAST clocks after the release or after the last of those
+  // clocks, whichever is later
+  logic                  reset_open;
   logic                  open_next;
   logic [FAST_WIDTH-1:0] fast_count;
   logic [FAST_WIDTH-1:0] fast_count_next;
@@ -127,9 +121,7 @@ module lw_seq #(
   assign open_next = (state_next == SETTLE) || (state_next == LISTEN);
 
   always_comb begin
-    if (!open_next) begin
-      fast_count_next = '0;
-    end else if (fast_start) begin
+    if (!open_next || !reset_open || det_high) begin
       fast_count_next = FAST_WIDTH'(N_FAST);
     end else if (fast_count != '0) begin
       fast_count_next = fast_count - 1'b1;
@@ -139,7 +131,6 @@ module lw_seq #(
   end
 
   // ready, wake and fast come from flops, so a state change cannot glitch them
-  logic reset_open;
   logic fast_q;
   logic ready_q;
   logic wake_q;

@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
 // The model counts clocks since bias_ok was seen instead of walking a state
-// machine, so that a slip in the design's transitions is not repeated here.
+// machine, and the age of the fast window instead of the clocks left in it,
+// so that a slip in the design's transitions or its window is not repeated
+// here.
 module lw_seq_model #(
   parameter int N_RST    = 8,
   parameter int N_SETTLE = 6,
-  parameter int N_HOLD   = 16384,
   parameter int N_FAST   = 8192
 ) (
   input  logic clk,
@@ -27,8 +28,7 @@ module lw_seq_model #(
   logic bias_first, bias_seen;
   logic det_first, det_seen;
   int   bias_clocks;
-  int   det_clocks;
-  int   fast_left;
+  int   window_age;
   logic ready_flop;
   logic wake_flop;
 
@@ -37,7 +37,6 @@ module lw_seq_model #(
   int   bias_clocks_next;
   logic opening;
   logic listening_next;
-  logic hold_done;
 
   always_comb begin
     bias_clocks_next = bias_seen ? bias_clocks + 1 : 0;
@@ -45,7 +44,6 @@ module lw_seq_model #(
       bias_clocks_next = READY_AT;
     opening        = bias_seen && bias_clocks + 1 == RELEASE_AT;
     listening_next = bias_clocks_next >= READY_AT;
-    hold_done      = ready_flop && bias_seen && det_seen && det_clocks + 1 >= N_HOLD;
   end
 
   always @(posedge clk or negedge rst_n or negedge en) begin
@@ -56,8 +54,7 @@ module lw_seq_model #(
       det_first   <= 1'b0;
       det_seen    <= 1'b0;
       bias_clocks <= 0;
-      det_clocks  <= 0;
-      fast_left   <= 0;
+      window_age  <= 0;
       ready_flop  <= 1'b0;
       wake_flop   <= 1'b0;
     end else begin
@@ -69,27 +66,25 @@ module lw_seq_model #(
 
       bias_clocks <= bias_clocks_next;
 
-      // clocks of synchronised DET while listening; a hold restarts the count
-      if (!ready_flop || !bias_seen || !det_seen || hold_done)
-        det_clocks <= 0;
-      else
-        det_clocks <= det_clocks + 1;
-
-      if (bias_clocks_next < RELEASE_AT)
-        fast_left <= 0;
-      else if (opening || hold_done)
-        fast_left <= N_FAST;
-      else if (fast_left > 0)
-        fast_left <= fast_left - 1;
+      // clocks since the release or since the last clock that saw the
+      // synchronised DET high with the reset open, up to N_FAST; while the
+      // reset is closed FAST is high whatever the age
+      if (bias_clocks_next < RELEASE_AT || opening || det_seen)
+        window_age <= 0;
+      else if (window_age < N_FAST)
+        window_age <= window_age + 1;
 
       ready_flop <= listening_next;
       wake_flop  <= listening_next && det_first;
     end
   end
 
+  logic closed;
+  assign closed = bias_clocks < RELEASE_AT;
+
   assign bias_en = on && rst_n && en;
-  assign amp_rst = !(bias_clocks >= RELEASE_AT && rst_n && en);
-  assign fast    = fast_left > 0 && rst_n && en;
+  assign amp_rst = !(!closed && rst_n && en);
+  assign fast    = on && (closed || window_age < N_FAST) && rst_n && en;
   assign ready   = ready_flop && rst_n && en;
   assign wake    = wake_flop && rst_n && en;
 

@@ -9,15 +9,14 @@ module tb_seq;
   localparam int NOTED         = 40;
   localparam int NEVER         = 1 << 30;
 
-  // pair 0 is small, pair 1 has N_HOLD below N_RST and N_FAST above N_HOLD so
-  // that its fast windows overlap, and pair 2 has the product's parameters
+  // pair 0 is small with READY inside the release window, pair 1 has a
+  // window shorter than its settle, so FAST falls before READY rises, and
+  // pair 2 has the product's parameters
   localparam int RST[PAIRS]    = '{8, 5, 8};
-  localparam int SETTLE[PAIRS] = '{3, 2, 6};
-  localparam int HOLD[PAIRS]   = '{12, 3, 16384};
-  localparam int FAST[PAIRS]   = '{5, 7, 8192};
+  localparam int SETTLE[PAIRS] = '{3, 4, 6};
+  localparam int FAST[PAIRS]   = '{5, 2, 8192};
 
   localparam int SMALL   = 0;
-  localparam int OVERLAP = 1;
   localparam int PRODUCT = 2;
 
   localparam bit [PAIRS-1:0] ALL       = '1;
@@ -29,10 +28,14 @@ module tb_seq;
   localparam int OUT_READY   = 1;
   localparam int OUT_BIAS_EN = 4;
   localparam logic [4:0] POWER_DOWN = 5'b01000;
-  localparam logic [4:0] CLOSED     = 5'b11000;
+  localparam logic [4:0] CLOSED     = 5'b11100;
   localparam logic [4:0] EVERY      = 5'b11111;
 
-  localparam int PAUSES[6] = '{1, 2, 3, 7, 12, 36};
+  // DET pauses around the small pairs' windows (2 and 5 clocks)
+  localparam int PAUSES[8] = '{1, 2, 3, 4, 5, 6, 7, 12};
+
+  // bias_clock of det_run for pairs that listen with no window running
+  localparam int LISTENING = -1;
 
   logic clk     = 1'b0;
   logic rst_n   = 1'b1;
@@ -48,14 +51,14 @@ module tb_seq;
     logic model_bias_en, model_amp_rst, model_fast, model_ready, model_wake;
 
     lw_seq #(
-      .N_RST(RST[p]), .N_SETTLE(SETTLE[p]), .N_HOLD(HOLD[p]), .N_FAST(FAST[p])
+      .N_RST(RST[p]), .N_SETTLE(SETTLE[p]), .N_FAST(FAST[p])
     ) sequencer (
       .clk, .rst_n, .en, .det, .bias_ok,
       .bias_en, .amp_rst, .fast, .ready, .wake
     );
 
     lw_seq_model #(
-      .N_RST(RST[p]), .N_SETTLE(SETTLE[p]), .N_HOLD(HOLD[p]), .N_FAST(FAST[p])
+      .N_RST(RST[p]), .N_SETTLE(SETTLE[p]), .N_FAST(FAST[p])
     ) model (
       .clk, .rst_n, .en, .det, .bias_ok,
       .bias_en(model_bias_en), .amp_rst(model_amp_rst), .fast(model_fast),
@@ -70,10 +73,6 @@ module tb_seq;
   longint checks;
   longint edges    = 0;
   string  scenario = "start";
-
-  // det as sampled by the last two clock edges
-  logic det_sampled      = 1'b0;
-  logic det_sampled_last = 1'b0;
 
   // checking
 
@@ -119,7 +118,7 @@ module tb_seq;
   endfunction
 
   int         coverage_releases [PAIRS];
-  int         coverage_holds [PAIRS];
+  int         coverage_det_windows [PAIRS];
   int         coverage_offs [PAIRS];
   int         coverage_bias_losses [PAIRS];
   bit         covering = 1'b0;
@@ -136,8 +135,9 @@ module tb_seq;
       if (covering) begin
         if (last_model[p][OUT_AMP_RST] && !model_out[p][OUT_AMP_RST])
           coverage_releases[p]++;
-        if (!last_model[p][OUT_FAST] && model_out[p][OUT_FAST] && !last_model[p][OUT_AMP_RST])
-          coverage_holds[p]++;
+        if (!last_model[p][OUT_FAST] && model_out[p][OUT_FAST] && !last_model[p][OUT_AMP_RST]
+            && !model_out[p][OUT_AMP_RST])
+          coverage_det_windows[p]++;
         if (last_model[p][OUT_READY] && !model_out[p][OUT_BIAS_EN])
           coverage_offs[p]++;
         if (last_model[p][OUT_READY] && !model_out[p][OUT_READY] && model_out[p][OUT_BIAS_EN])
@@ -170,8 +170,6 @@ module tb_seq;
   task automatic rise();
     clk = 1'b1;
     edges++;
-    det_sampled_last = det_sampled;
-    det_sampled      = det;
     #1 -> compare_now;
   endtask
 
@@ -235,20 +233,65 @@ module tb_seq;
     expect_all(ALL, POWER_DOWN, "EN high before the first clock");
   endtask
 
-  // Checks the wake-up clock by clock after an enable or a reset release.
-  // bias_ok is raised before clock bias_clock (never if 0); det stays low.
-  task automatic wake_sequence(int bias_clock, int span);
+  // Checks every output of the pairs in mask clock by clock. With bias_clock
+  // above 0 the pairs wake up after an enable or a reset release, bias_ok
+  // rising before clock bias_clock; with 0 it never rises; with LISTENING
+  // the pairs already listen with no fast window running. DET is sampled
+  // high by count runs of length clocks from clock first, gap clocks apart,
+  // and low otherwise (never if count is 0).
+  //
+  // FAST is high while the reset is closed, for N_FAST clocks from the
+  // release, and from the second to the (N_FAST + 1)th clock after each
+  // clock that sampled DET high (the synchroniser's two clocks, then the
+  // reloaded window). WAKE is DET sampled one clock earlier, gated by READY.
+  task automatic det_run(int bias_clock, int first, int length, int gap, int count, int span,
+                         bit [PAIRS-1:0] mask, string step);
+    int latest, latest_before, latest_two;
+    latest        = -NEVER;
+    latest_before = -NEVER;
+    latest_two    = -NEVER;
     for (int j = 1; j <= span; j++) begin
+      bit high;
       if (j == bias_clock)
         set_bias(1'b1);
+      high = count > 0 && j >= first && (j - first) % (length + gap) < length
+             && (j - first) / (length + gap) < count;
+      if (high != det)
+        set_det(high);
       tick();
+      // the latest clocks up to j, j - 1 and j - 2 that sampled DET high
+      latest_two    = latest_before;
+      latest_before = latest;
+      if (high)
+        latest = j;
       for (int p = 0; p < PAIRS; p++) begin
-        int opened;
-        opened = bias_clock > 0 ? bias_clock + RST[p] + 2 : NEVER;
-        expect_pair(p, EVERY, {1'b1, j < opened, j >= opened && j < opened + FAST[p],
-                               j >= opened + SETTLE[p], 1'b0}, "wake-up", j);
+        int opened, window_end, ready_at;
+        bit is_ready;
+        if (!mask[p])
+          continue;
+        if (bias_clock == LISTENING) begin
+          opened     = -NEVER;
+          window_end = -NEVER;
+          ready_at   = -NEVER;
+        end else if (bias_clock == 0) begin
+          opened     = NEVER;
+          window_end = NEVER;
+          ready_at   = NEVER;
+        end else begin
+          opened     = bias_clock + RST[p] + 2;
+          window_end = opened + FAST[p];
+          ready_at   = opened + SETTLE[p];
+        end
+        is_ready = j >= ready_at;
+        expect_pair(p, EVERY, {1'b1, j < opened, j < window_end || j - latest_two <= FAST[p] + 1,
+                               is_ready, is_ready && latest_before == j - 1}, step, j);
       end
     end
+  endtask
+
+  // the wake-up with DET low
+  task automatic wake_sequence(int bias_clock, int span);
+    det_run(bias_clock, 0, 0, 0, 0, span, ALL, "wake-up");
   endtask
 
   // listening in pairs 0 and 1 with the release's fast window over
@@ -259,60 +302,30 @@ module tb_seq;
     wake_sequence(2, LISTEN_CLOCK);
   endtask
 
-  // DET high for length clocks from listening with no fast window, then low.
-  // Each run of HOLD sampled highs raises FAST two clocks later.
+  // DET high for length clocks from listening with no fast window, then low
+  // for after clocks
   task automatic det_burst(int length, int after, bit [PAIRS-1:0] mask);
-    set_det(1'b1);
-    for (int j = 1; j <= length + after; j++) begin
-      if (j == length + 1)
-        set_det(1'b0);
-      tick();
-      for (int p = 0; p < PAIRS; p++) begin
-        int holds;
-        bit fast_expected;
-        if (!mask[p])
-          continue;
-        holds = (j - 2) / HOLD[p];
-        if (holds > length / HOLD[p])
-          holds = length / HOLD[p];
-        fast_expected = holds >= 1 && j < holds * HOLD[p] + 2 + FAST[p];
-        expect_pair(p, EVERY, {1'b1, 1'b0, fast_expected, 1'b1, j >= 2 && j <= length + 1},
-                    "DET burst", j);
-      end
-    end
-  endtask
-
-  // DET bursts short of HOLD with pauses between them never raise FAST
-  task automatic det_pauses(int high, int pause, int bursts, bit [PAIRS-1:0] mask);
-    for (int burst = 0; burst < bursts; burst++)
-      for (int j = 1; j <= high + pause; j++) begin
-        if (j == 1)
-          set_det(1'b1);
-        if (j == high + 1)
-          set_det(1'b0);
-        tick();
-        for (int p = 0; p < PAIRS; p++)
-          if (mask[p])
-            expect_pair(p, EVERY, {1'b1, 1'b0, 1'b0, 1'b1, det_sampled_last}, "DET pauses", j);
-      end
+    det_run(LISTENING, 1, length, 0, 1, length + after, mask, "DET burst");
   endtask
 
   // EN or RST_N low from every state
 
   typedef enum int {
-    AT_WAITING, AT_SYNC, AT_RESET, AT_SETTLE, AT_FAST, AT_LISTEN, AT_HOLD_FAST, AT_HOLD_LATE
+    AT_WAITING, AT_SYNC, AT_RESET, AT_SETTLE, AT_FAST, AT_LISTEN, AT_DET_HIGH, AT_DET_FAST,
+    AT_DET_LATE
   } point_t;
 
   function automatic string point_name(point_t point);
     case (point)
-      AT_WAITING:   return "waiting for bias_ok";
-      AT_SYNC:      return "bias_ok in the synchroniser";
-      AT_RESET:     return "reset";
-      AT_SETTLE:    return "settle";
-      AT_FAST:      return "listening in the release window";
-      AT_LISTEN:    return "listening";
-      AT_HOLD_FAST: return "listening in a hold window";
-      default:      return "listening after a hold window";
+      AT_WAITING:  return "waiting for bias_ok";
+      AT_SYNC:     return "bias_ok in the synchroniser";
+      AT_RESET:    return "reset";
+      AT_SETTLE:   return "settle";
+      AT_FAST:     return "listening in the release window";
+      AT_LISTEN:   return "listening";
+      AT_DET_HIGH: return "listening with DET high";
+      AT_DET_FAST: return "listening in a window reloaded by DET";
+      default:     return "listening after a window reloaded by DET";
     endcase
   endfunction
 
@@ -331,11 +344,15 @@ module tb_seq;
   task automatic reach(point_t point);
     enable_from_power_down();
     wake_sequence(point == AT_WAITING ? 0 : 2, point_clock(point));
-    if (point == AT_HOLD_FAST) begin
-      det_burst(HOLD[SMALL] + 2, 0, SMALL_TWO);
-      expect_pair(SMALL, EVERY, 5'b10111, "hold window", 0);
-    end else if (point == AT_HOLD_LATE) begin
-      det_burst(HOLD[SMALL], FAST[OVERLAP] + 4, SMALL_TWO);
+    if (point == AT_DET_HIGH) begin
+      det_burst(FAST[SMALL] + 3, 0, SMALL_TWO);
+      expect_pair(SMALL, EVERY, 5'b10111, "DET high", 0);
+    end else if (point == AT_DET_FAST) begin
+      det_burst(2, 2, SMALL_TWO);
+      expect_pair(SMALL, EVERY, 5'b10110, "window reloaded by DET", 0);
+    end else if (point == AT_DET_LATE) begin
+      det_burst(2, FAST[SMALL] + 4, SMALL_TWO);
+      expect_pair(SMALL, EVERY, 5'b10010, "after a window reloaded by DET", 0);
     end
   endtask
 
@@ -422,7 +439,7 @@ module tb_seq;
       if (j == 2)
         expect_pair(SMALL, EVERY, 5'b10010, "one low sample", j);
       else
-        expect_pair(SMALL, EVERY, {1'b1, j < opened, j >= opened && j < opened + FAST[SMALL],
+        expect_pair(SMALL, EVERY, {1'b1, j < opened, j < opened + FAST[SMALL],
                                    j >= opened + SETTLE[SMALL], 1'b0}, "one low sample", j);
     end
 
@@ -459,7 +476,7 @@ module tb_seq;
     listen_small();
     for (int length = 1; length <= 4; length++) begin
       scenario = $sformatf("DET for %0d clocks", length);
-      det_burst(length, FAST[OVERLAP] + 4, SMALL_TWO);
+      det_burst(length, FAST[SMALL] + 4, SMALL_TWO);
     end
 
     scenario = "DET pulse between edges";
@@ -493,75 +510,91 @@ module tb_seq;
     expect_pair(SMALL, EVERY, 5'b10010, "clock back", 0);
   endtask
 
-  // DET holds on the small pairs
+  // the fast window's reload by DET on the small pairs (pair 0's window is
+  // the longer of the two)
 
-  task automatic hold_cases();
-    int   rises;
-    logic last;
+  task automatic window_cases();
+    int opened;
 
-    scenario = "DET exactly N_HOLD";
-    listen_small();
-    det_burst(HOLD[SMALL], HOLD[SMALL] + FAST[SMALL] + 4, SMALL_TWO);
-
-    scenario = "DET N_HOLD - 1";
-    listen_small();
-    det_burst(HOLD[SMALL] - 1, HOLD[SMALL] + FAST[SMALL] + 4, SMALL_TWO);
-
-    scenario = "DET for four N_HOLD and one clock";
-    listen_small();
-    det_burst(4 * HOLD[SMALL] + 1, FAST[OVERLAP] + 4, SMALL_TWO);
-
-    scenario = "FAST rises once a N_HOLD";
-    listen_small();
-    rises = 0;
-    last = design_out[SMALL][OUT_FAST];
-    set_det(1'b1);
-    for (int j = 1; j <= 3 * HOLD[SMALL] + 2; j++) begin
-      tick();
-      if (design_out[SMALL][OUT_FAST] && !last)
-        rises++;
-      last = design_out[SMALL][OUT_FAST];
+    // pulses sampled from three clocks before the end of pair 0's release
+    // window to two clocks after it: the last one to extend the window
+    // without a gap is two clocks before its end
+    opened = 2 + RST[SMALL] + 2;
+    for (int offset = -3; offset <= 2; offset++) begin
+      scenario = $sformatf("DET pulse %0d clocks from the end of the release window", offset);
+      enable_from_power_down();
+      det_run(2, opened + FAST[SMALL] + offset, 1, 0, 1,
+              opened + 2 * FAST[SMALL] + offset + 4, ALL, "DET pulse");
     end
-    set_det(1'b0);
-    if (rises != 3)
-      fail($sformatf("pair 0 FAST rose %0d times in three N_HOLD of DET, expected 3", rises));
+
+    scenario = "DET pulses through the wake-up and the release window";
+    enable_from_power_down();
+    det_run(2, 1, 1, 2, 8, 40, ALL, "DET pulses");
+
+    scenario = "DET held for three N_FAST and one clock";
+    listen_small();
+    det_burst(3 * FAST[SMALL] + 1, FAST[SMALL] + 4, SMALL_TWO);
 
     foreach (PAUSES[k]) begin
-      scenario = $sformatf("DET N_HOLD - 1 with pauses of %0d clocks", PAUSES[k]);
+      scenario = $sformatf("DET pulses with pauses of %0d clocks", PAUSES[k]);
       listen_small();
-      det_pauses(HOLD[SMALL] - 1, PAUSES[k], 3, 3'b001);
+      det_run(LISTENING, 1, 1, PAUSES[k], 4, 4 * (PAUSES[k] + 1) + FAST[SMALL] + 4, SMALL_TWO,
+              "DET pulses");
+
+      scenario = $sformatf("DET for 3 clocks with pauses of %0d clocks", PAUSES[k]);
+      det_run(LISTENING, 1, 3, PAUSES[k], 3, 3 * (PAUSES[k] + 3) + FAST[SMALL] + 4, SMALL_TWO,
+              "DET bursts");
     end
 
     scenario = "DET pulse, then a long pause";
     listen_small();
-    det_burst(2, 10 * HOLD[SMALL], SMALL_TWO);
+    det_burst(2, 10 * FAST[SMALL], SMALL_TWO);
   endtask
 
   // the product's parameters
 
   task automatic product_cases();
+    int opened;
+    opened = 2 + RST[PRODUCT] + 2;
+
     scenario = "wake-up and release window, product parameters";
     enable_from_power_down();
-    wake_sequence(2, 2 + RST[PRODUCT] + 2 + FAST[PRODUCT] + 3);
+    wake_sequence(2, opened + FAST[PRODUCT] + 3);
 
-    scenario = "DET exactly N_HOLD, product parameters";
-    det_burst(HOLD[PRODUCT], FAST[PRODUCT] + 4, ALL);
+    scenario = "DET held for two N_FAST and one clock, product parameters";
+    det_burst(2 * FAST[PRODUCT] + 1, FAST[PRODUCT] + 4, ALL);
 
-    scenario = "DET N_HOLD - 1, product parameters";
-    ticks(3);
-    det_burst(HOLD[PRODUCT] - 1, FAST[PRODUCT] + 4, ALL);
+    // FAST stays high across a pause of N_FAST - 1 clocks and falls for one
+    // clock in a pause of N_FAST
+    scenario = "DET pulses with pauses of N_FAST - 1 and N_FAST clocks, product parameters";
+    det_run(LISTENING, 1, 1, FAST[PRODUCT] - 1, 2, 2 * FAST[PRODUCT] + 6, ALL, "DET pulses");
+    det_run(LISTENING, 1, 1, FAST[PRODUCT], 2, 2 * FAST[PRODUCT] + 6, ALL, "DET pulses");
 
-    scenario = "DET for two N_HOLD and one clock, product parameters";
-    ticks(3);
-    det_burst(2 * HOLD[PRODUCT] + 1, FAST[PRODUCT] + 4, ALL);
+    scenario = "DET pulse late in the release window, product parameters";
+    enable_from_power_down();
+    det_run(2, opened + FAST[PRODUCT] - 2, 1, 0, 1, opened + 2 * FAST[PRODUCT] + 3, ALL,
+            "DET pulse");
 
-    bias_loss(AT_FAST, 5);
+    scenario = "bias_ok lost late in the release window, product parameters";
+    enable_from_power_down();
+    wake_sequence(2, opened + FAST[PRODUCT] - 100);
+    set_bias(1'b0);
+    for (int j = 1; j <= 2 + 5; j++) begin
+      tick();
+      if (j > 2)
+        expect_all(ALL, CLOSED, "bias_ok seen low");
+    end
+    wake_sequence(1, 1 + RST[PRODUCT] + 2 + FAST[PRODUCT] + 3);
+
+    scenario = "FAST while bias_ok stays low, product parameters";
+    enable_from_power_down();
+    det_run(0, 3, 2, 5, 20, FAST[PRODUCT] + 50, ALL, "waiting for bias_ok");
   endtask
 
   // seeded random stimulus
 
-  int unsigned random_state = SEED;
-  int          product_holds = 0;
+  int unsigned random_state  = SEED;
+  int          product_pauses = 0;
 
   function automatic int unsigned next_random();
     random_state ^= random_state << 13;
@@ -639,22 +672,23 @@ module tb_seq;
         set_bias(1'b1);
         repeat (20 + below(3000)) random_cycle(1'b0, 1 + below(8));
       end else begin
-        // a hold close to a multiple of some pair's N_HOLD
-        int target, length;
+        // two DET bursts once the window is over, with a pause close to some
+        // pair's N_FAST between them
+        int target;
         target = chance(6) ? PRODUCT : below(2);
-        if (target == PRODUCT) begin
-          length = HOLD[PRODUCT] + below(4) - 1;
-          product_holds++;
-        end else begin
-          length = (1 + below(4)) * HOLD[target] + below(5) - 2;
-        end
+        if (target == PRODUCT)
+          product_pauses++;
         set_rst_n(1'b1);
         set_en(1'b1);
         set_bias(1'b1);
         set_det(1'b0);
-        ticks(target == PRODUCT ? FAST[PRODUCT] + 20 + below(100) : 20 + below(30));
+        ticks(FAST[target] + RST[target] + SETTLE[target] + 20 + below(100));
         set_det(1'b1);
-        ticks(length);
+        ticks(1 + below(4));
+        set_det(1'b0);
+        ticks(FAST[target] + below(5) - 2);
+        set_det(1'b1);
+        ticks(1 + below(3));
         set_det(1'b0);
         ticks(below(2 * FAST[target]));
       end
@@ -682,7 +716,7 @@ module tb_seq;
     expect_all(ALL, CLOSED, "first clock after EN");
     wake_sequence(3, 30);
 
-    for (int point = AT_WAITING; point <= AT_HOLD_LATE; point++)
+    for (int point = AT_WAITING; point <= AT_DET_LATE; point++)
       for (int use_rst_n = 0; use_rst_n < 2; use_rst_n++)
         for (int clock_runs = 0; clock_runs < 2; clock_runs++)
           drop(point_t'(point), use_rst_n[0], clock_runs[0]);
@@ -690,19 +724,20 @@ module tb_seq;
     bias_loss(AT_FAST, 0);
     bias_loss(AT_LISTEN, 6);
     bias_loss(AT_SETTLE, 3);
-    bias_loss(AT_HOLD_FAST, 1);
+    bias_loss(AT_DET_FAST, 1);
+    bias_loss(AT_DET_HIGH, 2);
     bias_glitch();
     wake_cases();
     stopped_clock();
-    hold_cases();
+    window_cases();
     product_cases();
 
     random_run(RANDOM_CLOCKS);
     #1;
-    $display("random holds aimed at the product's N_HOLD: %0d", product_holds);
+    $display("random pauses aimed at the product's N_FAST: %0d", product_pauses);
     for (int p = 0; p < PAIRS; p++) begin
       coverage_goal(p, "releases", coverage_releases[p], 20);
-      coverage_goal(p, "FAST from a DET hold", coverage_holds[p], p == PRODUCT ? 2 : 10);
+      coverage_goal(p, "FAST raised by DET", coverage_det_windows[p], p == PRODUCT ? 2 : 10);
       coverage_goal(p, "power-downs from READY", coverage_offs[p], 5);
       coverage_goal(p, "bias_ok losses at READY", coverage_bias_losses[p], 5);
     end
