@@ -7,9 +7,17 @@ CONFIG   := signoff/lullwake.toml
 DRAWN    := signoff/lw_ota.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim check-generated channel signoff test check overload-run rest-run crossings records plots clean
+.PHONY: all packages netlists cosim check-generated channel signoff test check overload-run rest-run crossings records plots clean
 
-all: netlists cosim check-generated
+all: packages netlists cosim check-generated
+
+# the model and the plots import scipy and matplotlib, which the system python lacks
+packages: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -75,14 +83,14 @@ build/crossings/%.log: long/lullwake_crossings.toml all
 
 # the model's long records, from the parameters that the model bench fitted
 # at each corner of the last run
-records:
+records: packages
 	$(PYTHON) -m lwmodel.records false-trigger
 	$(PYTHON) -m lwmodel.records detection
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-plots:
+plots: packages
 	$(PYTHON) doc/plots/make_plots.py
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/plots/layout.png
 

@@ -1,4 +1,4 @@
-input-referred noise of the channel, 100 hz to 20 khz, from the microphone source
+input-referred noise of the channel, 100 hz to 20 khz, from the microphone source, both element settings
 .include spice/lw_gainstage.spice
 .include benches/testbench.spice
 
@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 
 xiref irefp vdd tb_iref_steady
-xbias irefp vbp vbpc vbn vbnc vcm tailf tailr rail pd force vcore vdd 0 tb_bias_on
+.param fastset=0
+xbias irefp vbp vbpc vbn vbnc vcm tailf tailr rail pd force vcore vdd 0 tb_bias_on fast={fastset}
 xreset rst rstb force vcore vdd 0 tb_reset closed=0
 
 vmic source 0 dc 0.8 ac 1
@@ -32,5 +33,11 @@ wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_uvrms = inoise_total * 1e6
 print in_uvrms
+alterparam fastset=1
+reset
+noise v(out) vmic dec 40 100 20k
+setplot noise4
+let in_fast_uvrms = inoise_total * 1e6
+print in_fast_uvrms
 .endc
 .end
