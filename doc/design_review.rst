@@ -650,8 +650,8 @@ The self-checking bench (``benches/seq/tb_seq.sv``) drives lw_seq and a
 reference model written as clock counts rather than states, and compares
 every output 1 ns after every clock edge and every input change. It runs
 three parameter sets on one stimulus: a small one (N_RST 8, N_SETTLE 3,
-N_HOLD 12, N_FAST 5), one whose holds overlap (5, 2, 3, 7) and the product's
-(8, 6, 16384, 8192). Besides the comparison it checks these cases directly.
+N_FAST 5), one whose window ends before READY (5, 4, 2) and the product's
+(8, 6, 8192). Besides the comparison it checks these cases directly.
 
 .. list-table::
    :header-rows: 1
@@ -660,40 +660,55 @@ N_HOLD 12, N_FAST 5), one whose holds overlap (5, 2, 3, 7) and the product's
    * - Case
      - Expected
    * - EN rises
-     - nothing moves before the first clock edge; then bias_en rises and
-       the reset stays closed
-   * - Wake-up
-     - the reset opens N_RST + 2 clocks after the first edge that samples
-       bias_ok, FAST is high from that edge for exactly N_FAST clocks, READY
-       rises N_SETTLE clocks after it, WAKE stays low
-   * - EN low, and RST_N low, in each of eight points of the sequence, with
-       the clock running and stopped
-     - power-down outputs at once and for as long as the pin stays low; the
-       whole wake-up runs again when it returns
-   * - bias_ok lost while listening, in the fast window, in a hold window or
-       while settling
-     - READY, FAST and WAKE fall and the reset closes on the third clock;
-       when bias_ok returns the count runs again and FAST follows the new
-       release
+     - nothing moves before the first clock edge; then bias_en and FAST
+       rise and the reset stays closed
+   * - Wake-up, and bias_ok absent with EN and RST_N high
+     - FAST rises with bias_en at the first clock edge and stays high while
+       the reset is closed, for the product's set too (8242 clocks without
+       bias_ok, DET pulsing); the reset opens N_RST + 2 clocks after the
+       first edge that samples bias_ok, FAST falls exactly N_FAST clocks
+       after the release, READY rises N_SETTLE clocks after it, WAKE stays
+       low
+   * - DET pulses from three clocks before the end of the release window to
+       two after it, and late in the product's window
+     - FAST stays high until N_FAST clocks after the last clock that sees the
+       synchronised DET high (two clocks after DET is sampled); a pulse
+       sampled on the window's last clock leaves FAST low for one clock
+   * - DET held for three N_FAST and one clock (two for the product's set)
+     - FAST rises once and stays high while DET is high, with READY high and
+       the reset open, and falls N_FAST clocks after WAKE falls
+   * - DET pulses and 3-clock bursts with pauses of 1 to 12 clocks; the
+       product's pulses N_FAST - 1 and N_FAST clocks apart
+     - FAST stays high across a pause shorter than N_FAST and falls for one
+       clock in a pause of N_FAST
+   * - EN low, and RST_N low, in each of nine points of the sequence (DET
+       high, in a window reloaded by DET and after it among them), with the
+       clock running and stopped
+     - FAST low with the other power-down outputs at once and for as long as
+       the pin stays low, whatever DET and bias_ok do; the whole wake-up runs
+       again when it returns
+   * - bias_ok lost in the release window, after it, in a window reloaded by
+       DET, with DET high, while settling and late in the product's window
+     - READY and WAKE fall and the reset closes on the third clock, with FAST
+       high while it is closed; when bias_ok returns the count runs again and
+       the next release starts a full window of N_FAST clocks
    * - A bias_ok or DET pulse between two clock edges
      - no output moves
    * - Clock stopped for 95 us while listening
      - no output moves; listening resumes with the clock
-   * - DET high for exactly N_HOLD clocks, and for N_HOLD - 1
-     - FAST for N_FAST clocks with READY high and the reset open; nothing
-       for N_HOLD - 1
-   * - DET held for several N_HOLD
-     - FAST raised again after each N_HOLD
-   * - DET pauses of 1 to 120 clocks between holds shorter than N_HOLD
-     - no FAST
    * - WAKE
      - DET sampled one edge earlier, gated by READY
    * - Random run, fixed seed, 400,000 clocks with stopped clocks and input
-       changes at random instants
-     - no difference from the model; every coverage goal (releases, holds,
-       power-downs and bias_ok losses from READY) reached
+       changes at random instants, DET bursts aimed around N_FAST apart
+     - no difference from the model; every coverage goal (releases, FAST
+       raised by DET, power-downs and bias_ok losses from READY) reached
 
 The reset test (``benches/seq/tb_reset.sv``, Icarus) holds each of the eight
 combinations of en, det and bias_ok with RST_N low and then high, and fails on
 any output that is X or Z in reset, at the release, or after any of the
 following 17,000 clock edges.
+
+The window reloads from the second synchroniser stage, so that a metastable
+first stage never reaches the 14-bit count. FAST therefore rises one clock
+after WAKE, and a DET sampled on the window's last clock leaves FAST low for
+one clock (1 us) before it rises again. The bench expects exactly this.

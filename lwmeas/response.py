@@ -40,12 +40,10 @@ def sweep(folder, name):
 def main():
     folder = signoff_dir()
     try:
-        listen = sweep(folder, "ac.txt")
-        fast = sweep(folder, "ac_fast.txt")
+        response = sweep(folder, "ac.txt")
         figures = {
-            "gain_1k_db": gain_at(*listen),
-            "fhp_hz": high_pass_corner(*listen),
-            "fhp_fast_hz": high_pass_corner(*fast),
+            "gain_1k_db": gain_at(*response),
+            "fhp_hz": high_pass_corner(*response),
         }
     except MeasureError as problem:
         print(f"ac: {problem}", file=sys.stderr)
