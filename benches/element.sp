@@ -18,9 +18,9 @@ vreplica inp vcm 0
 
 * starting guess for the elements' inner nodes, which carry nanoamps and
 * defeat gmin stepping at ss_cold
-.nodeset v(tailf)=2.1 v(tailr)=2.1 v(rail)=2.05
-.nodeset v(xmain.na)=0.4 v(xmain.nb)=0.4 v(xmain.pd)=1.5
-.nodeset v(xreplica.na)=0.4 v(xreplica.nb)=0.4 v(xreplica.pd)=1.5
+.nodeset v(tailf)=2.1 v(tailr)=2.1 v(rail)=1.7
+.nodeset v(xmain.na)=0.4 v(xmain.nb)=0.4 v(xmain.pd)=1.25
+.nodeset v(xreplica.na)=0.4 v(xreplica.nb)=0.4 v(xreplica.pd)=1.25
 
 * the element carries picoamps, so gmin and abstol sit far below them
 .control

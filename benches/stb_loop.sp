@@ -25,9 +25,9 @@ cdet det 0 5f
 * starting guess for the operating point, near vcm
 .nodeset v(x)=1.1 v(y)=1.1 v(inn)=1.1 v(inp)=1.1
 * the elements' inner nodes carry nanoamps and defeat gmin stepping at ss_cold
-.nodeset v(tailf)=2.1 v(tailr)=2.1 v(rail)=2.05
-.nodeset v(xgain.xprf.na)=0.4 v(xgain.xprf.nb)=0.4 v(xgain.xprf.pd)=1.5
-.nodeset v(xgain.xprr.na)=0.4 v(xgain.xprr.nb)=0.4 v(xgain.xprr.pd)=1.5
+.nodeset v(tailf)=2.1 v(tailr)=2.1 v(rail)=1.7
+.nodeset v(xgain.xprf.na)=0.4 v(xgain.xprf.nb)=0.4 v(xgain.xprf.pd)=1.25
+.nodeset v(xgain.xprr.na)=0.4 v(xgain.xprr.nb)=0.4 v(xgain.xprr.pd)=1.25
 
 .control
 set num_threads=1

@@ -55,17 +55,18 @@ C {lab_pin.sym} 620 470 0 1 {name=l29 lab=steerr}
 C {lab_pin.sym} 580 500 0 0 {name=l30 lab=fast}
 C {lab_pin.sym} 620 530 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l32 lab=vdd}
-T {rail: about 80 nA into an nmos diode on vcm, twice what both elements draw in the fast setting with one saturated} -120 600 0 0 0.2 0.2 {}
+T {rail: about 80 nA into a pmos diode to vcm, 0.45 to 0.75 V above it; an nmos diode sat 0.8 to 1 V up, and the output drains leaked twice as much into the summing nodes at 85 C} -120 600 0 0 0.2 0.2 {}
+T {80 nA is twice what both elements draw in the fast setting with one saturated} -120 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MRS l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 700 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 20 730 0 1 {name=l35 lab=rail}
 C {lab_pin.sym} 20 700 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 700 0 0 {name=MRD l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 700 0 0 {name=MRD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l37 lab=rail}
-C {lab_pin.sym} 280 700 0 0 {name=l38 lab=rail}
+C {lab_pin.sym} 280 700 0 0 {name=l38 lab=vcm}
 C {lab_pin.sym} 320 730 0 1 {name=l39 lab=vcm}
-C {lab_pin.sym} 320 700 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 320 700 0 1 {name=l40 lab=rail}
 T {wire loads} -120 800 0 0 0.2 0.2 {}
 C {capa.sym} 0 860 0 0 {name=CWTF value=20f}
 C {lab_pin.sym} 0 830 0 1 {name=l41 lab=tailf}

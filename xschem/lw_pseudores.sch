@@ -45,14 +45,14 @@ C {lab_pin.sym} 320 430 0 1 {name=l21 lab=pd}
 C {lab_pin.sym} 280 460 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 320 490 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 460 0 1 {name=l24 lab=vss}
-T {wells on the rail 0.8 V above vcm: a well at vdd leaks pA into b at ff_hot} -120 560 0 0 0.2 0.2 {}
-T {0.5 um units of the same width as the output; 320 um, not 384, because the pmos division runs 20 % low against the nmos one at every corner} -120 590 0 0 0.2 0.2 {}
+T {wells on the rail above vcm: a well at vdd leaks pA into b at ff_hot} -120 560 0 0 0.2 0.2 {}
+T {0.5 um units of the same width as the output; 314 um, not 384, because the pmos division runs 20 % low against the nmos one at every corner} -120 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=MPD l=8u w=0.5u ng=1 m=48 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l25 lab=rail}
 C {lab_pin.sym} -20 660 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 20 690 0 1 {name=l27 lab=pd}
 C {lab_pin.sym} 20 660 0 1 {name=l28 lab=rail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 660 0 0 {name=MPO l=320u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 660 0 0 {name=MPO l=314u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 1 {name=l29 lab=rail}
 C {lab_pin.sym} 280 660 0 0 {name=l30 lab=pd}
 C {lab_pin.sym} 320 690 0 1 {name=l31 lab=b}
