@@ -29,8 +29,6 @@ xvth vth vcm tb_threshold
 xdut in irefp vcm vth clk rst_n en ready wake
 + seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 xseq clk rst_n en det_in bias_ok_in seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake vcore tb_sequencer
-* the fast setting is not in the macro yet, so FAST drives only a pin load
-cfast seq_fast 0 20f
 cready ready 0 20f
 cwake wake 0 20f
 

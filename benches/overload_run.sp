@@ -5,7 +5,8 @@ overload run of the budget: 50 ms of a 30 mV burst, recovery 20 ms after it
 .include benches/testbench.spice
 
 * supplies ramp up at the start, every node discharged; hub signals as in the
-* channel bench, with the sequencer in the loop so that N_HOLD can act
+* channel bench, with the sequencer in the loop so that DET holds the fast
+* window open through the burst
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
 xhub clk rst_n en tb_hub
@@ -22,8 +23,6 @@ xvth vth vcm tb_threshold
 xdut in irefp vcm vth clk rst_n en ready wake
 + seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 xseq clk rst_n en det_in bias_ok_in seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake vcore tb_sequencer
-* the fast setting is not in the macro yet, so FAST drives only a pin load
-cfast seq_fast 0 20f
 cready ready 0 20f
 cwake wake 0 20f
 
@@ -31,9 +30,9 @@ cwake wake 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xafe.out) v(ready) v(wake)
+save v(xdut.xafe.out) v(ready) v(wake) v(seq_fast) v(clk) v(det_in)
 option method=gear reltol=1e-4 rshunt=1e15
 tran 100n 70500u 0 0.25u uic
-wrdata overload_run.txt v(xdut.xafe.out) v(ready) v(wake)
+wrdata overload_run.txt v(xdut.xafe.out) v(ready) v(wake) v(seq_fast) v(clk) v(det_in)
 .endc
 .end
