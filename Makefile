@@ -59,7 +59,7 @@ overload-run: all
 	signoff sim long/lullwake_long.toml overload_run
 
 rest-run: all
-	signoff sim long/lullwake_long.toml rest
+	signoff sim long/lullwake_long.toml rest_run -j 2
 
 # each block's shortest bench once at the crossings of the ranges, whose
 # results the design notes record; one configuration a corner, so that the

@@ -12,8 +12,10 @@ xhub clk rst_n en tb_hub
 xiref irefp vdd tb_iref_switched
 
 * microphone: one cycle of 100 hz at 2.5 times the threshold referred to the
-* input (1 mV peak at vth = 40 mV), which holds DET high for about 3.7 ms; then three cycles of 5 khz at twice the threshold, which a rest
-* level moved by a reset in the tone would hide. The marker is +1 during both.
+* input (1 mV peak at vth = 40 mV), which holds DET high for about 3.7 ms and
+* so reloads the fast window; then three cycles of 5 khz at twice the
+* threshold, which a level left by the tone would hide. The marker is +1
+* during both.
 .param tone={2.5*vth/100} burst={2*vth/100}
 bmic source 0 v = 0.8
 + + tone*sin(6.283185*100*(time-100u))*(u(time-100u)-u(time-10.1m))
@@ -25,8 +27,6 @@ xvth vth vcm tb_threshold
 xdut in irefp vcm vth clk rst_n en ready wake
 + seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 xseq clk rst_n en det_in bias_ok_in seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake vcore tb_sequencer
-* the fast setting is not in the macro yet, so FAST drives only a pin load
-cfast seq_fast 0 20f
 cready ready 0 20f
 cwake wake 0 20f
 

@@ -29,7 +29,7 @@ xvth vth vcm tb_threshold
 xdut in irefp vcm vth clk rst_n en ready wake
 + seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake det_in bias_ok_in vcore vdd 0 lw_listener
 xseq clk rst_n en det_in bias_ok_in seq_bias_en seq_amp_rst seq_fast seq_ready seq_wake vcore tb_sequencer
-* the fast setting is not in the macro yet, so FAST drives only a pin load
+* wiring on the sequencer's fast output, and loads on the macro's outputs
 cfast seq_fast 0 20f
 cready ready 0 20f
 cwake wake 0 20f
@@ -40,6 +40,6 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 rshunt=1e15
 tran 20n 260u 0 0.25u uic
-wrdata wake.txt v(en) v(ready) v(xdut.xafe.out) i(vdd)
+wrdata wake.txt v(en) v(ready) v(xdut.amp_rst) v(xdut.xafe.out) i(vdd)
 .endc
 .end

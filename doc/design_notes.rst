@@ -273,45 +273,33 @@ Start-up from power-down
    about 140 us to reach its level, and meanwhile the element's middle node
    was carried up to 2.8 V with its gates. Not fixed (design review B3).
 
-Scaled transconductor, not yet in the macro
--------------------------------------------
+Scaled transconductor
+---------------------
 
-The second bounded pseudo-resistor was built and simulated in the whole
-channel, and is kept out of the macro for now because its benches did not yet
-run clean at every mismatch sample. The element senses its driven end
-against the summing node with a PMOS pair in weak inversion and mirrors each
-branch current down by about 2000 onto the summing node (sink through NMOS,
-source through a PMOS pair on its own rail 0.8 V above VCM, so that no drain
-at VDD leaks into the summing node). Its tail is a long copy of vbp, about
-2 nA, and 9.8 times that in the fast setting. The sequencer held FAST while
-the reset was closed and reloaded the fast window on every clock with DET
-high. A reviewer who had no part in it found four faults before it was built
-(PMOS drain leakage from a well at VDD, divisions set by W/L, sourced and
-sunk limits parting over the corners, the offset budget), and each was fixed
-in the element as built.
+The second bounded pseudo-resistor, a scaled transconductor, was first built
+and simulated in the whole channel on a branch that did not survive its
+checkout (the entries from "Division set by width over length" to "Fast
+window in the burst benches" below). It was then rebuilt from those entries
+and put into the macro (the entries after them). The element senses its
+driven end against the summing node with a 10/10 um hv PMOS pair in weak
+inversion and divides each branch current by 2304 onto the summing node,
+sunk through NMOS and sourced through PMOS on a rail above VCM whose wells
+sit on it. Its tails are long copies of vbp, about 2.3 nA in the listen
+setting and 9.6 times that in the fast one.
 
-With it the whole run (schematic blocks with the extracted OTA) met every
-row that it ran to a figure, except the comparator chatter at 1 mVrms, which
-was open before: listen corner 11.1 to 16.9 Hz over the corners
-and 14.0 to 16.2 Hz in 30 mismatch samples at tt, fast corner 87 to 115 Hz,
-the tone at release within 5.74 mV of VCM 20 ms on at every corner with no
-DET edge after the fast window, a burst after the fast window caught at every
-corner, gain 39.71 dB at worst, noise 4.56 uVrms at worst, wake-up error
-1.91 mV at worst, power-down 12.2 nA at ff_hot. ``make overload-run`` left at
-most 7.41 mV at every corner and sign. The offset bench failed: 6 of 120
-mismatch runs stopped during the supply ramp with the time step too small on
-the nodes of the macro's core-domain cells, which the added FAST shifter and
-its output cell share. Wiring loads and a slower ramp moved the failures to
-other samples rather than removing them, and the whole run then took 313
-CPU-minutes (45 minutes on 8 cores) against CI's aim of 200, mostly from the
-channel bench's bursts after the fast window. The element, the sequencer's
-rules and the benches are on the branch ``transconductor`` of the checkout
-where they were built. The figures above are from a whole ``signoff run`` of
-that branch (schematic blocks with the extracted OTA), the offset row aside,
-which is from ``signoff sim`` runs of the offset bench at each corner.
+The first build met every row that it ran to a figure in the whole channel,
+except the comparator chatter at 1 mVrms, which was open before: listen
+corner 11.1 to 16.9 Hz over the corners and 14.0 to 16.2 Hz in 30 mismatch
+samples at tt, fast corner 87 to 115 Hz, the tone at release within 5.74 mV
+of VCM 20 ms on at every corner with no DET edge after the fast window, a
+burst after the fast window caught at every corner, gain 39.71 dB at worst,
+noise 4.56 uVrms at worst, wake-up error 1.91 mV at worst, power-down
+12.2 nA at ff_hot. ``make overload-run`` left at most 7.41 mV at every corner
+and sign. Its offset bench failed, because 6 of 120 mismatch runs stopped
+during the supply ramp, and its whole run took 313 CPU-minutes.
 
-The failures met while it was built follow. Where an entry says "now", it
-describes the branch.
+The failures met while the first build was made follow. Where an entry says
+"now", it describes that build.
 
 Division set by width over length
    The first sizing divided each branch by 2300 from 20/5 um diodes into
@@ -396,6 +384,70 @@ Fast window in the burst benches
    drives the output up, which leaves the largest level behind it, and its
    burst comes at 11.3 ms, after the window ends at 10.7 to 11.1 ms (whole
    run, every corner).
+
+The entries below were met while the element was rebuilt and put into the
+macro. Figures are from ``signoff sim`` runs of the benches named,
+schematic blocks with the extracted OTA.
+
+Pair wells on the tail
+   With the pair's wells on its tail the gain at 1 kHz was 36.3 dB at tt
+   (``ac``). In weak inversion most of the gate capacitance goes to the
+   bulk, so the two 10/10 um gates coupled the output to the summing node
+   through the tail, about 80 fF in parallel with Cf. The wells are now at
+   VDD, which is an AC ground, and the gain is 39.74 to 39.79 dB over the
+   corners.
+
+Rail in the fast setting
+   A rail source of 0.5/25 um (about 8 nA) left the rail 0.43 V below VCM in
+   the fast setting, where both elements draw up to 30 nA from it, and the
+   element sourced 6 nA at zero drive (DC sweep of the cell with its bias).
+   The source is now 0.5/2.5 um, about 80 nA.
+
+Division with units of another width
+   With the PMOS division made of 1 um units against a 0.5 um output, the
+   sourced limit ran 13 to 26 % above the sunk one over the corners (26 %
+   at ss_cold), because narrow-width effects move with the process. The
+   PMOS diode and output are now 0.5 um wide, and the output's length (314
+   against 384 um) takes up the 20 % by which the PMOS division runs low at
+   every corner.
+
+Output drain leaking at 85 C
+   At ss_hot the PMOS output's drain leaked about 50 fA (0.5 um wide) to
+   90 fA (1 um wide) from its well on the rail into the summing node,
+   against a listen limit near 1 pA, so the listen setting's sourced limit
+   rose 6 to 13 % above its fast-setting value at ss_hot and ff_hot. The
+   leakage falls with the reverse bias (26 fA at 0.4 V, 41 fA at 0.6 V at
+   ss_hot), so the rail now comes from a PMOS diode to VCM, 0.46 to 0.72 V
+   above it, instead of an NMOS diode on VCM at 0.78 to 1.05 V. The listen
+   ratio at ss_hot fell from 1.066 to 1.048. The leakage is the same on the
+   replica, so it cancels in the rest level.
+
+Operating points at ss_cold
+   The element bench's DC sweep found no point with the drive more than
+   0.33 V below VCM at ss_cold, and reported a false 90 pA there. The sweeps
+   now start at zero drive and stop at 0.3 V either side, where the element
+   is saturated at every corner (tanh of 3.5 or more). In the ac bench the
+   fast setting, selected by alterparam and reset after the listen sweep,
+   found no operating point in 1 of 30 mismatch samples at ss_cold, while
+   the same sample converged with the fast setting from the start. Each
+   setting is now a run of its own (parameter fastset), and the benches
+   give the elements' inner nodes a starting guess.
+
+Fast corner in mismatch
+   With the fast units as long as the listen ones (110 um), the fast corner
+   reached 78.6 Hz in 30 mismatch samples at ss_hot. The fast units are now
+   102 um long: 82.9 to 94.2 Hz there, 119.8 to 138.9 Hz at ss_cold.
+
+Sourced against sunk limit in mismatch
+   The ratio's spread in mismatch is about 3 % sigma, more than the 2 %
+   that the devices' threshold and width draws give by hand, so 3 sigma does
+   not fit inside 10 % beside the nominal spread over the corners. Attempt
+   one (NMOS units 1 um wide, rail from an NMOS diode, output 320 um): listen
+   ratio 0.936 to 1.066 over the corners, and 8 of 60 samples at tt and
+   ss_hot outside 0.9 to 1.1 (0.887 to 1.124). Attempt two (rail from a PMOS
+   diode, output 314 um): 0.951 to 1.048 over the corners, and 1 of 30
+   samples at ss_hot outside (1.106), while the fast setting's 30 samples at
+   tt lie within 0.913 to 1.028. The row element_ratio_mismatch stays listed.
 
 Benches
 -------

@@ -643,6 +643,164 @@ now has two rows.
      - Not fixed; the same cause as H1.
      - row offset
 
+Review of revision 4
+--------------------
+
+Revision 4 of the plan takes the scaled transconductor into the macro, reloads
+the fast window while DET is high, moves the offset and rest figures to the
+listening operating point, holds the wake-up error in mismatch and sets a CPU
+budget for CI. Its review found V1 to V5 by hand calculation, and a review of
+the work drawn from it found X1 to X5. The fixes below are built, except
+where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - A falling trip 7 to 9 mV below VTH, proposed to stop chatter at
+       1 mVrms, lies 11 to 13 mV above VCM at vth = 20 mV, while the
+       listening rest level spreads with about 4.1 mV sigma against the
+       comparator. A part resting 12 mV high meets the offset row but holds
+       DET and WAKE high after its first word.
+     - high
+     - The hysteresis stays at 4 mV centred on VTH. The release margin at
+       vth = 20 mV, falling trip less rest level, is held at 1.5 mV at mean
+       minus 3 sigma at every corner. The chatter case at 1 mVrms stays
+       listed.
+     - row release_margin (offset bench, 30 samples a corner); row
+       comparator_chatter_limit (open)
+   * - V2
+     - Balancing only the mean of the release step leaves the error at READY
+       at 5.3 mV at 3 sigma at ff_hot.
+     - high
+     - Not built in this work: the switches are reworked together with the
+       wake-up in mismatch.
+     - wake_mismatch (pending)
+   * - V3
+     - With sourced and sunk limits 1.09 apart, a long clipped overload
+       drifts Cf towards about -0.2 V, and a 4096-clock window leaves
+       -53 mV after a 500 ms burst at ss_hot.
+     - medium
+     - N_FAST stays at 8192 clocks. The element's ratio is held within 10 %
+       at every corner; in mismatch it is not yet (E2).
+     - rows element_ratio, element_ratio_fast and their mismatch rows;
+       ``make overload-run``
+   * - V4
+     - The tone and burst records and the 120 offset runs did not fit the
+       CPU budget.
+     - medium
+     - The offset bench starts from the listening operating point with no
+       clock and a short record; the tone record ends 2 ms after FAST falls.
+     - the CPU table of the whole run in the design notes
+   * - V5
+     - Each element's output devices carry shot noise 2qK, n times that of a
+       resistor of the same conductance, about 3 uVrms at the input in the
+       fast setting.
+     - low
+     - The noise bench reports the fast setting beside the row.
+     - row noise_fast (reported)
+   * - X2
+     - The offset bench never opens the reset at the listening operating
+       point, so release_residue would lose its figure.
+     - high
+     - The wake bench runs on to 60 us after the release and prints the
+       step there.
+     - row release_residue on the wake bench
+   * - X3
+     - The CPU budget did not close across the work orders, and a clocked
+       record at the tight tolerances would exceed 10 minutes.
+     - high
+     - The element's work leaves CI at most 185 CPU-minutes; figures that
+       need tighter tolerances than CI can carry are make targets.
+     - the CPU table of the whole run in the design notes
+   * - X4
+     - Mismatch samples of the corners were asked only at tt, where neither
+       window is near its edge.
+     - medium
+     - 30 samples at ss_hot and ss_cold, where the nominal corners are lowest
+       and highest, for both settings.
+     - rows hp_corner_mismatch and hp_corner_fast_mismatch
+   * - X5
+     - A rest record started at the operating point stays there unless the
+       solver drifts, so it proves nothing.
+     - medium
+     - The rest record is released from power-down through the reset, with
+       the bias, reset and FAST driven as the sequencer drives them, at tt
+       and ss_hot.
+     - ``make rest-run``
+
+Review of the element as built
+------------------------------
+
+The element as built into the macro differs from revision 4 in a few details:
+the pair's wells sit at VDD, the rail comes from a PMOS diode to VCM (0.46 to
+0.72 V above it) instead of an NMOS diode on VCM, and the fast setting of the
+ac and noise benches is a run of its own. A reviewer who had no part in the
+work read the specification, the plan, the changes and the sources, and ran
+copies of the element bench with its bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - When FAST switches, the tail moves by about 62 mV at tt, and the pair
+       device whose gate is the summing node couples it in: +1.62 fC on the
+       rising edge and -1.48 fC on the falling one (10.8 and -9.9 mV on Cf)
+       with no drive. The replica cancels it only at zero drive: with the
+       drive 0.1 to 0.2 V off VCM, 0.55 to 0.85 fC remain, 3.3 to 5.7 mV at
+       the output. At vth of 100 mV or more, DET raises FAST in the listen
+       setting and the output is kicked down by 3.3 to 4.7 mV against 4 mV
+       of hysteresis, so a crest that rises slowly past the trip can give an
+       extra DET edge (ff_hot, 0.5 mV per 20 us).
+     - medium
+     - Not fixed. Holding the tail voltage equal in both settings (pair units
+       switched with the tail units) changes the element. The tone row
+       judges the level 2 ms after FAST falls, which includes the kick, and
+       the function rows run at vth = 200 mV.
+     - rows tone_at_release and function (vth 200 mV); listed as
+       fast_edge_charge
+   * - E2
+     - The sourced against sunk ratio spreads with about 3 % sigma in
+       mismatch, so 3 sigma does not fit inside 10 % beside the nominal
+       spread (0.951 to 1.048 over the corners, 0.902 listen and 0.918 fast
+       at ff with -20 C and 3.6 V). At a ratio of 1.14 a 500 ms clipped
+       overload leaves 13.5 mV when the window ends and 6 to 10 mV 20 ms
+       later (hand calculation).
+     - medium
+     - Not fixed: two attempts are in the design notes. The mismatch rows
+       hold every one of 30 samples within 10 % and stay listed.
+     - rows element_ratio_mismatch and element_ratio_fast_mismatch
+   * - E3
+     - From power-down the elements' NMOS diode nodes settle 60 to 100 us
+       after EN at tt, and meanwhile the main element injects about 17 pA
+       through the pair's gate, 2.8 mV on Cf from the release on. The
+       replica matches it in nominal runs, so about 0.1 mV remains.
+     - low
+     - None needed at nominal. The wake bench reads the release step 60 us
+       after the release, inside this transient, which its row's text says.
+     - row release_residue
+
+Checked and found sound by the reviewer: the rail with either element driven
+to a rail and both sourcing (0.44 to 0.72 V above VCM, its diode keeping at
+least 56 nA, moving by at most 16 mV), the headroom of every device of the
+element and its bias at the corners and crossings, the element at the rails
+in a slow transient at ss_cold (the DC solver's lost points below -0.33 V
+are numerical), the leakage into each summing node at 85 C (29 fA from the
+element less 11 to 13 fA into the open switch, equal on the replica), the
+steering switches' own charge, the sequencer's FAST rule and the noise.
+
 Cases of the sequencer's bench
 ------------------------------
 

@@ -8,6 +8,7 @@ the threshold plays, -1 while one below it plays, 0 in the gaps. Errors:
 - READY low at a burst's start, or falling after it first rose.
 """
 
+import argparse
 import sys
 
 from lwmeas.waves import MeasureError, column, core_supply, crossings, emit, read_table, signoff_dir
@@ -70,15 +71,18 @@ def release_fails(times, wake, half, at):
     return False
 
 
-def main():
-    folder = signoff_dir()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wrong decisions over a schedule of bursts")
+    parser.add_argument("--table", default="channel", help="name of the deck's table, without .txt")
+    args = parser.parse_args(argv)
     try:
-        table = read_table(f"{folder}/channel.txt")
-        errors = count_errors(column(table, "time"), column(table, "v(marker)"),
-                              column(table, "v(wake)"), column(table, "v(ready)"),
+        path = f"{signoff_dir()}/{args.table}.txt"
+        table = read_table(path)
+        errors = count_errors(column(table, "time", path), column(table, "v(marker)", path),
+                              column(table, "v(wake)", path), column(table, "v(ready)", path),
                               core_supply())
     except MeasureError as problem:
-        print(f"channel: {problem}", file=sys.stderr)
+        print(f"{args.table}: {problem}", file=sys.stderr)
         return 1
     emit("errors", errors)
     return 0

@@ -1,75 +1,97 @@
-"""Input-referred offset of the channel at the wake threshold.
+"""Input-referred offset and release margin of the channel at the wake threshold.
 
-After the reset opens, a small step at the microphone source gives the gain G
-of the same circuit, then a slow falling ramp drives the output up until DET
-rises. vos_in = ((out at the DET edge - out at rest) - vth) / G, where rest is
-the output before the step, with the source at its quiet level.
+From the listening operating point a small step at the microphone source
+gives the gain G of the same circuit, a slow falling ramp drives the output up
+until DET rises, and the ramp reversed brings it down until DET falls.
+vos_in = ((out at the rising edge - out at rest) - vth) / G, with out and vth
+against VCM and rest read before the step. The release margin is the falling
+trip's clearance over the rest level, referred to a threshold of 20 mV.
 """
 
 import argparse
 import sys
 
+from lwmeas.rest import at_level, read_level, true_operating_point
 from lwmeas.waves import (MeasureError, column, core_supply, crossings, emit, interpolate,
                           read_table, signoff_dir)
 
 
-def offset(times, source, output, detect, threshold, logic_high, step_at, ramp_at, settle=20e-6):
-    """Return (vos_in, gain); step_at and ramp_at are the times the step and ramp begin."""
-    if not len(times) == len(source) == len(output) == len(detect):
+def gain(times, source, output, step_at, ramp_at, settle=20e-6):
+    """Gain from the source step at step_at, read just before the ramp at ramp_at."""
+    if not len(times) == len(source) == len(output):
         raise MeasureError("vectors of unequal length")
-    if not step_at + settle < ramp_at <= times[-1]:
+    if not (times[0] < step_at - 1e-6 and step_at + settle < ramp_at <= times[-1]):
         raise MeasureError("step and ramp times do not fit the record")
     before = step_at - 1e-6
     after = ramp_at - 1e-6
     source_step = interpolate(times, source, after) - interpolate(times, source, before)
     if abs(source_step) < 1e-9:
         raise MeasureError("no step at the source")
-    gain = -(interpolate(times, output, after) - interpolate(times, output, before)) / source_step
-    if gain <= 0:
+    value = -(interpolate(times, output, after) - interpolate(times, output, before)) / source_step
+    if value <= 0:
         raise MeasureError("the stage does not invert")
+    return value
 
-    edges = [edge for edge in crossings(times, detect, logic_high / 2, +1) if edge > ramp_at]
-    if not edges:
-        raise MeasureError("DET never rises on the ramp")
-    if any(value > logic_high / 2 for t, value in zip(times, detect) if before <= t <= ramp_at):
+
+def trips(times, detect, logic_high, ramp_at, turn_at):
+    """Times of DET's rise on the falling ramp and its next fall once the ramp has turned."""
+    if len(times) != len(detect):
+        raise MeasureError("vectors of unequal length")
+    half = logic_high / 2
+    if any(value > half for t, value in zip(times, detect) if t <= ramp_at):
         raise MeasureError("DET is high before the ramp")
-    rest = interpolate(times, output, before)
-    trip = interpolate(times, output, edges[0])
-    return ((trip - rest) - threshold) / gain, gain
+    rises = [edge for edge in crossings(times, detect, half, +1) if edge > ramp_at]
+    if not rises or rises[0] > turn_at:
+        raise MeasureError("DET does not rise before the ramp turns")
+    falls = [edge for edge in crossings(times, detect, half, -1) if edge > rises[0]]
+    if not falls:
+        raise MeasureError("DET never falls after the ramp turns")
+    if falls[0] < turn_at:
+        raise MeasureError("DET falls before the ramp turns")
+    return rises[0], falls[0]
 
 
-def residue(times, output, release_at, step_at):
-    """Output just before the step less the output just before the reset opened."""
-    if not release_at < step_at:
-        raise MeasureError("the reset must open before the step")
-    return interpolate(times, output, step_at - 1e-6) - interpolate(times, output, release_at - 1e-6)
+def offset(times, source, output, detect, threshold, logic_high, step_at, ramp_at, turn_at,
+           reference=0.02):
+    """Return (vos_in, gain, rest, release margin); output and threshold are against VCM."""
+    if not len(times) == len(threshold):
+        raise MeasureError("vectors of unequal length")
+    stage_gain = gain(times, source, output, step_at, ramp_at)
+    rise, fall = trips(times, detect, logic_high, ramp_at, turn_at)
+    rest = interpolate(times, output, step_at - 1e-6)
+    trip = interpolate(times, output, rise) - rest - interpolate(times, threshold, rise)
+    release = interpolate(times, threshold, fall) - interpolate(times, output, fall)
+    margin = reference - release - rest
+    return trip / stage_gain, stage_gain, rest, margin
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="offset of the channel at the threshold")
     parser.add_argument("--step-us", type=float, required=True)
     parser.add_argument("--ramp-us", type=float, required=True)
-    parser.add_argument("--release-us", type=float, required=True)
+    parser.add_argument("--turn-us", type=float, required=True)
+    parser.add_argument("--reference-mv", type=float, default=20.0,
+                        help="threshold to which the release margin is referred")
     args = parser.parse_args(argv)
     folder = signoff_dir()
     try:
+        true_operating_point(f"{folder}/run.log")
+        level = read_level(f"{folder}/operating_point.txt")
         table = read_table(f"{folder}/offset.txt")
-        times = column(table, "time")
-        threshold_pin = column(table, "v(vth)")
-        common = column(table, "v(vcm)")
-        threshold = interpolate(times, threshold_pin, args.ramp_us * 1e-6) - interpolate(
-            times, common, args.ramp_us * 1e-6)
-        output = column(table, "v(xdut.xafe.out)")
-        step = residue(times, output, args.release_us * 1e-6, args.step_us * 1e-6)
-        vos, gain = offset(times, column(table, "v(source)"), output,
-                           column(table, "v(det_in)"), threshold, core_supply(),
-                           args.step_us * 1e-6, args.ramp_us * 1e-6)
+        at_level(column(table, "time"), column(table, "output"), level,
+                 (args.step_us - 1) * 1e-6)
+        vos, stage_gain, rest, margin = offset(
+            column(table, "time"), column(table, "source_level"), column(table, "output"),
+            column(table, "detect"), column(table, "threshold"), core_supply(),
+            args.step_us * 1e-6, args.ramp_us * 1e-6, args.turn_us * 1e-6,
+            args.reference_mv * 1e-3)
     except MeasureError as problem:
         print(f"offset: {problem}", file=sys.stderr)
         return 1
     emit("vos_in_mv", vos * 1e3)
-    emit("gain", gain)
-    emit("residue_mv", step * 1e3)
+    emit("release_margin_mv", margin * 1e3)
+    emit("rest_mv", rest * 1e3)
+    emit("gain", stage_gain)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Wake-up time and residue of the gain stage after the reset opens."""
+"""Wake-up time, error at READY and release residue of the gain stage."""
 
 import argparse
 import sys
@@ -52,6 +52,19 @@ def wake_figures(times, enable, ready, output, logic_high, band=5e-3, watch=100e
     return max(ready_at, settled_at) - start, error, ready_at, reference
 
 
+def residue(times, reset, output, logic_high, after=60e-6, before=0.5e-6):
+    """Output `after` the last release (reset falling) less the output `before` it."""
+    if not len(times) == len(reset) == len(output):
+        raise MeasureError("vectors of unequal length")
+    releases = crossings(times, reset, logic_high / 2, -1)
+    if not releases:
+        raise MeasureError("the reset never opens")
+    release = releases[-1]
+    if release - before < times[0] or release + after > times[-1]:
+        raise MeasureError(f"the record does not reach {after * 1e6:g} us after the release")
+    return interpolate(times, output, release + after) - interpolate(times, output, release - before)
+
+
 def rises(times, values, logic_high):
     """Number of rising edges of a logic signal."""
     if len(times) != len(values):
@@ -82,6 +95,8 @@ def main(argv=None):
         t_wake, error, ready_at, _ = wake_figures(
             times, column(table, "v(en)"), column(table, "v(ready)"),
             column(table, "v(xdut.xafe.out)"), vcore)
+        step = residue(times, column(table, "v(xdut.amp_rst)"), column(table, "v(xdut.xafe.out)"),
+                       vcore)
         supply = [-value for value in column(table, "i(vdd)")]
         current = active_current(times, supply, ready_at + 20e-6, ready_at + 90e-6)
     except MeasureError as problem:
@@ -90,6 +105,7 @@ def main(argv=None):
     emit("t_wake_us", t_wake * 1e6)
     emit("err_mv", error * 1e3)
     emit("idd_active_ua", current * 1e6)
+    emit("residue_mv", step * 1e3)
     return 0
 
 

@@ -1,7 +1,12 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from lwmeas.channel import bursts, count_errors
+from lwmeas.channel import bursts, count_errors, main
 from lwmeas.waves import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 HIGH = 1.2
 STEP = 1e-6
@@ -58,3 +63,30 @@ def test_record_ending_in_a_burst_fails():
     times, marker, wake, ready = build([(100e-6, 3001e-6, +1)], [])
     with pytest.raises(MeasureError):
         count_errors(times, marker, wake, ready, HIGH)
+
+
+# burst_late_short: READY from 12 us, a burst below from 50 to 55 us with no
+# WAKE, a burst above from 60 to 65 us with WAKE from 61 to 62 us
+def run_case(tmp_path, monkeypatch, case, table, argv):
+    shutil.copy(CASES / case, tmp_path / f"{table}.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VCORE", str(HIGH))
+    return main(argv)
+
+
+def test_main_reads_the_named_table(tmp_path, monkeypatch, capsys):
+    assert run_case(tmp_path, monkeypatch, "burst_late_short.txt", "burst_late", ["--table", "burst_late"]) == 0
+    assert capsys.readouterr().out.strip() == "errors = 0"
+
+
+def test_main_reads_channel_by_default(tmp_path, monkeypatch, capsys):
+    assert run_case(tmp_path, monkeypatch, "burst_late_short.txt", "channel", []) == 0
+    assert capsys.readouterr().out.strip() == "errors = 0"
+
+
+def test_main_fails_without_its_table(tmp_path, monkeypatch):
+    assert run_case(tmp_path, monkeypatch, "burst_late_short.txt", "channel", ["--table", "burst_late"]) == 1
+
+
+def test_main_fails_without_a_marker(tmp_path, monkeypatch):
+    assert run_case(tmp_path, monkeypatch, "tone_short.txt", "burst_late", ["--table", "burst_late"]) == 1

@@ -35,12 +35,17 @@ def save(plot, name):
     plt.close(plot)
 
 
+def response(path):
+    table = read_table(path)
+    return [complex(f).real for f in table["frequency"]], [complex(g) for g in table["gain"]]
+
+
 def gain(folder):
-    table = read_table(os.path.join(folder, "ac", "tt", "ac.txt"))
-    frequencies = [complex(f).real for f in table["frequency"]]
-    gains = [complex(g) for g in table["gain"]]
+    frequencies, gains = response(os.path.join(folder, "ac", "tt", "ac.txt"))
+    fast_frequencies, fast_gains = response(os.path.join(folder, "ac", "tt_fastset_1", "ac.txt"))
     plot, axis = figure()
-    axis.semilogx(frequencies, [20 * math.log10(abs(g)) for g in gains], label="magnitude (dB)")
+    axis.semilogx(frequencies, [20 * math.log10(abs(g)) for g in gains], label="listen")
+    axis.semilogx(fast_frequencies, [20 * math.log10(abs(g)) for g in fast_gains], label="fast")
     phases = []
     for g in gains:
         value = math.degrees(math.atan2(g.imag, g.real))
@@ -50,10 +55,11 @@ def gain(folder):
             value -= 360
         phases.append(value)
     phase = axis.twinx()
-    phase.semilogx(frequencies, phases, color="tab:orange", label="phase (deg)")
+    phase.semilogx(frequencies, phases, color="tab:green", linestyle="--", label="phase, listen")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    phase.set_ylabel("phase (deg)")
+    phase.set_ylabel("phase, listen (deg)")
+    axis.legend(loc="lower right")
     axis.set_title("closed-loop gain, microphone source to output, tt")
     save(plot, "gain.png")
 
