@@ -13,12 +13,12 @@ rest level of the output released from power-down through the reset, against the
 .param stage=1 level=1.1 record=53m fast_end=8232u
 vguide guide 0 0
 
-* reference node at the vcm level for the listening operating point. Each
-* cmim unit has 55 mohm from its plate to an inner node, so one rounding step
-* of a node voltage near 1 V (2.2e-16 V) is 4 fA through it, and the 101
-* units on each summing node add up to the elements' own picoamps: with vss
-* at 0 V the listening point came out 7 mV off, or not at all, and a record
-* after the reset opened drifted by 0.6 mV/ms. The sweep first moves vss to
+* reference node at the vcm level for the listening operating point. Each cmim
+* unit has 55 mohm from its plate to an inner node, so one rounding step of a
+* node voltage near 1 V (2.2e-16 V) is 4 fA through it, and the 101 units on
+* each summing node add up to the elements' own picoamps: with vss at 0 V the
+* listening point came out 7 mV off, or not at all, and a record after the
+* reset opened drifted by about 0.7 mV/ms. The sweep first moves vss to
 * -level, so the summing nodes rest near 0 V; in the record vss slides to
 * -level while the supplies ramp.
 .if (stage == 2)
@@ -42,10 +42,13 @@ vcore vcore vss {vcore}
 * the sweep as in the rest bench. For the record as the sequencer drives
 * them (tb_release's timing): the bias enabled at 3 us, the reset opened at
 * 40 us, fast high from the bias enable until 8192 clocks after the release.
+* These edges take 1 us, because at abstol 1e-15 with chgtol 1e-18 the record
+* stopped with the time step too small within 2 ns edges; the macro's own
+* output cells still give the shifters their edges.
 .if (stage == 3)
-vbias drive_bias vss pwl(0 0 3u 0 3.002u {vcore})
-vrst drive_rst vss pwl(0 0 2u {vcore} 40u {vcore} 40.002u 0)
-vfast drive_fast vss pwl(0 0 3u 0 3.002u {vcore} {fast_end} {vcore} {fast_end + 2n} 0)
+vbias drive_bias vss pwl(0 0 3u 0 4u {vcore})
+vrst drive_rst vss pwl(0 0 2u {vcore} 40u {vcore} 41u 0)
+vfast drive_fast vss pwl(0 0 3u 0 4u {vcore} {fast_end} {vcore} {fast_end + 1u} 0)
 .elseif (stage == 2)
 vbias drive_bias vss {vcore}
 brst drive_rst vss v = {vcore} * (v(guide) < -0.5 ? 1 : 0)
@@ -66,11 +69,18 @@ ren en vss 50
 cdet det_in vss 5f
 cok bias_ok_in vss 5f
 
+* hub's reference current, threshold and the microphone, silent. In the
+* record the threshold source and the microphone's level come up with the
+* supplies, which a step at the start stopped.
 xiref irefp vdd tb_iref_steady
-xvth vth vcm tb_threshold
-
-* microphone silent
+.if (stage == 3)
+vthreshold threshold vcm pwl(0 0 2u {vth})
+vmic source vss pwl(0 0 2u 0.8)
+.else
+vthreshold threshold vcm {vth}
 vmic source vss 0.8
+.endif
+rthreshold threshold vth 10k
 xmic in source tb_microphone
 
 xdut in irefp vcm vth clk rst_n en ready wake
@@ -78,22 +88,18 @@ xdut in irefp vcm vth clk rst_n en ready wake
 
 * guide across each element in the sweep, as in the rest bench; it carries
 * nothing in the record
-.param feedback=0 replica=0
-.param sweep_guide={stage == 2 ? 1e-6 : 0} record_guide=0
-.func guided() {sweep_guide * exp(-max(0, v(guide) - 2)) + record_guide * exp(-max(0, time - 30u) / 1u)}
-bfeedback xdut.xafe.out xdut.xafe.gain_inn
-+ i = guided() * (v(xdut.xafe.out) - v(xdut.xafe.gain_inn) - {feedback})
-breplica vcm xdut.xafe.gain_inp
-+ i = guided() * (v(vcm) - v(xdut.xafe.gain_inp) - {replica})
+.param sweep_guide={stage == 2 ? 1e-6 : 0}
+.func guided() {sweep_guide * exp(-max(0, v(guide) - 2))}
+bfeedback xdut.xafe.out xdut.xafe.gain_inn i = guided() * (v(xdut.xafe.out) - v(xdut.xafe.gain_inn))
+breplica vcm xdut.xafe.gain_inp i = guided() * (v(vcm) - v(xdut.xafe.gain_inp))
 
-* starting guess, always with the reset closed and vss at 0 V: the bias lines
-* and the elements' inner nodes, which carry nanoamps, at typical values for
-* the first operating point and at its own values after it, and the logic at
-* its levels. Without them 9 of 30 operating points at ss_cold failed even
-* with the reset closed.
+* starting guess for the operating points, as in the rest bench. A record
+* started with uic takes the starting guess as its initial state, so it has
+* none.
 .param guess_vcm={level} guess_na={level - 0.77} guess_pd={level + 0.18}
 .param guess_tail={level + 0.97} guess_rail={level + 0.6} guess_vbp={vdd - 0.8}
 .param guess_vbpc={vdd - 1.4} guess_vbn=0.7 guess_vbnc=1.2
+.if (stage < 3)
 .nodeset v(vcm)={guess_vcm} v(xdut.xafe.out)={guess_vcm}
 .nodeset v(xdut.xafe.gain_inn)={guess_vcm} v(xdut.xafe.gain_inp)={guess_vcm}
 .nodeset v(xdut.xafe.xgain.xprf.na)={guess_na} v(xdut.xafe.xgain.xprr.na)={guess_na}
@@ -117,6 +123,7 @@ breplica vcm xdut.xafe.gain_inp
 .nodeset v(xdut.xafe.rstb)=0 v(xdut.xafe.rst)={vdd}
 .nodeset v(xdut.xafe.xlsfast.inb)={vcore} v(xdut.xafe.xlsfast.nq)={vdd} v(xdut.xafe.xlsfast.q)=0
 .nodeset v(xdut.xafe.fasth)=0 v(xdut.xafe.fastb)={vdd}
+.endif
 
 .option method=gear reltol=1e-4 gmin=1e-15 rshunt=1e18
 .csparam stop={record}

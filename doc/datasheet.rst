@@ -99,11 +99,20 @@ it, and raises READY N_SETTLE = 6 clocks later. If bias_ok falls while the
 channel is on, READY falls and the reset closes until the count has run
 again.
 
-The sequencer raises FAST for N_FAST = 8192 clocks from each release of the
-reset, and again whenever DET has stayed high for N_HOLD = 16384 clocks,
-while READY stays high and the reset stays open. FAST is meant to select a
-faster setting of the pseudo-resistors. That setting is not in the macro yet,
-so FAST drives nothing, and a DET held high no longer re-runs the reset.
+The pseudo-resistors across Cf and Cf' are scaled transconductors. Each
+conducts K tanh(v/2nUT) between its driven end and its summing node, alike
+in both directions, so a large signal stores no level on Cf. K is a copy of
+the bias divided by 2304, about 1 pA in the listen setting and 9.6 times that
+in the fast one, which sets the high-pass corner at 10.6 to 16.4 Hz (listen)
+and 90 to 132 Hz (fast) over the corners.
+
+FAST selects the fast setting. The sequencer holds it high while the reset is
+closed, so the fast setting is in place when the reset opens, and for
+N_FAST = 8192 clocks (8.2 ms) after the release and after the last clock on
+which DET was high. The channel keeps listening in the fast setting with
+READY high. The window bleeds what the release stores (a tone's
+instantaneous level, the frozen noise and the switches' residue), and a long
+overload holds it open until the last crest has passed.
 
 EN or RST_N low clears every sequencer flop at once, so the channel drops to
 power-down with the clock stopped. When VCORE falls below 0.40 to 0.62 V with
@@ -126,23 +135,21 @@ The sequencer's parameters:
    * - N_SETTLE
      - 6
      - clocks from the reset opening to READY
-   * - N_HOLD
-     - 16384
-     - clocks of DET high that raise FAST
    * - N_FAST
      - 8192
-     - clocks of FAST after a release or a hold
+     - clocks of FAST after the release and after the last clock with DET
+       high
 
 Electrical characteristics
 --------------------------
 
 Figures are from one ``signoff run signoff/lullwake.toml`` of the circuits
-and benches as committed, with every block simulated from its schematic
-netlist except the OTA, which is simulated from its extracted layout
-(capacitance only). The model's row is from ``signoff sim`` runs of the model
-bench at each corner on the same circuits. The corners are tt (3.3 V, 27 C),
-ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with
-the passives at their matching extremes and vth = 40 mV unless stated.
+and benches of commit b61c701 in a clean clone by ``.ci/run``, with every
+block simulated from its schematic netlist except the OTA, which is simulated
+from its extracted layout (capacitance only). The model's row is from the
+model bench in the same run. The corners are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the
+passives at their matching extremes and vth = 40 mV unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -156,28 +163,56 @@ the passives at their matching extremes and vth = 40 mV unless stated.
      - Unit
    * - Closed-loop gain at 1 kHz
      - 39.5 to 40.5
-     - 39.87
-     - 39.88
-     - 39.85
-     - 39.86
+     - 39.77
+     - 39.79
+     - 39.78
+     - 39.74
      - dB
+   * - Closed-loop gain at 1 kHz, fast setting (reported)
+     - 
+     - 39.28
+     - 39.34
+     - 39.46
+     - 39.23
+     - dB
+   * - High-pass corner, listen setting
+     - 9 to 20
+     - 14.9
+     - 16.6
+     - 10.7
+     - 13.3
+     - Hz
+   * - High-pass corner, fast setting
+     - 80 to 150
+     - 121.4
+     - 132.9
+     - 90.9
+     - 110.2
+     - Hz
    * - Input noise, 100 Hz to 20 kHz
      - 10
-     - 3.63
-     - 3.06
-     - 4.31
-     - 4.48
+     - 3.76
+     - 3.19
+     - 4.40
+     - 4.56
+     - uVrms
+   * - Input noise, 100 Hz to 20 kHz, fast setting (reported)
+     - 
+     - 4.59
+     - 4.03
+     - 4.99
+     - 5.36
      - uVrms
    * - Phase margin, reset follower at VCM = 1.3 V
      - 55
-     - 70.3
-     - 73.3
-     - 66.7
-     - 65.2
+     - 70.1
+     - 73.2
+     - 66.6
+     - 65.0
      - deg
    * - Phase margin, 40 dB loop
      - 55
-     - 90.6
+     - 90.5
      - 90.6
      - 90.5
      - 90.5
@@ -191,66 +226,101 @@ the passives at their matching extremes and vth = 40 mV unless stated.
      - dB
    * - Offset at the threshold, worst of mean +- 3 sigma
      - 0.2
-     - 0.084
-     - 0.046
-     - 0.051
-     - 0.146
+     - 0.098
+     - 0.099
+     - 0.099
+     - 0.096
      - mV
+   * - Release margin at vth = 20 mV, mean - 3 sigma
+     - 1.5
+     - 10.8
+     - 10.6
+     - 10.7
+     - 11.1
+     - mV
+   * - Rest level at the listening operating point
+     - +-4
+     - -0.012
+     - -0.007
+     - -0.011
+     - -0.033
+     - mV
+   * - Element's sourced against sunk limit, listen
+     - 0.9 to 1.1
+     - 0.951
+     - 0.960
+     - 1.048
+     - 1.007
+     - 
+   * - Element's sourced against sunk limit, fast
+     - 0.9 to 1.1
+     - 0.963
+     - 0.977
+     - 1.003
+     - 0.962
+     - 
    * - Noise frozen by the reset, referred to the input (estimate)
      - 66
-     - 44.6
-     - 38.0
-     - 46.4
-     - 53.0
+     - 42.0
+     - 36.2
+     - 43.6
+     - 49.0
      - uVrms
    * - Wake-up, EN to READY with the output settled
      - 20
+     - 18.17
+     - 18.01
      - 18.20
-     - 17.98
-     - 18.16
-     - 17.99
+     - 18.11
      - us
    * - Output error at READY
      - +-5
-     - 0.65
-     - -1.67
-     - -1.52
-     - 4.32
+     - -0.52
+     - -1.70
+     - -1.91
+     - 1.76
+     - mV
+   * - Output error at READY, IREF 8 us late
+     - +-5
+     - -0.50
+     - -1.69
+     - -22.48 (open)
+     - 1.76
+     - mV
+   * - Output step 60 us after the reset opens
+     - +-10
+     - 1.08
+     - 3.13
+     - 2.86
+     - -2.42
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven up
      - +-10
-     - -3.01
-     - -2.02
-     - -2.98
-     - -3.92
+     - -0.51
+     - -2.48
+     - -1.09
+     - 3.32
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven down
      - +-10
-     - -3.75
-     - -2.88
-     - -4.09
-     - -5.10
+     - 0.29
+     - -1.84
+     - -0.10
+     - 3.90
      - mV
-   * - Output step when the reset opens
+   * - Level from a 0.75 vth tone at release, 2 ms after the fast window, positive crest
      - +-10
-     - -0.97
-     - 2.34
-     - 1.71
-     - -6.21
+     - -0.84
+     - -1.34
+     - 0.29
+     - -0.12
      - mV
-   * - Level stored from a 0.75 vth tone at release, 20 ms on, positive crest (open)
+   * - Level from a 0.75 vth tone at release, 2 ms after the fast window, negative crest
      - +-10
-     - 18.0
-     - 23.2
-     - 18.4
-     - 1.1
-     - mV
-   * - Level stored from a 0.75 vth tone at release, 20 ms on, negative crest (open)
-     - +-10
-     - -41.4
-     - -36.1
-     - -31.9
-     - -18.0
+     - -1.86
+     - -2.28
+     - -0.23
+     - -0.21
      - mV
    * - Bias start-up to 1 %
      - 10
@@ -261,76 +331,83 @@ the passives at their matching extremes and vth = 40 mV unless stated.
      - us
    * - Power-down current, VDD and IREF pins
      - 100
-     - 3.90
-     - 3.07
-     - 2.54
-     - 11.63
+     - 4.16
+     - 3.26
+     - 2.89
+     - 12.18
      - nA
    * - Core-supply current in power-down
      - reported
+     - 0.81
+     - 0.04
      - 0.68
-     - 0.03
-     - 0.58
-     - 41.48
+     - 48.34
      - nA
    * - Model against transistors, integrated input noise
      - +-1.5
-     - -0.11
-     - -0.16
-     - -0.15
-     - -0.06
+     - -0.20
+     - -0.27
+     - -0.21
+     - -0.14
      - dB
 
 The frozen noise is a random offset at each wake-up, estimated from a .noise
 run of the reset follower (``sampled`` bench); ngspice's devices are silent
 in transient, so no transient shows it.
 
-The active current from VDD is 114 uA at tt (limit 200 uA). The channel
+The active current from VDD is 118 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
-wake-up cases with IREF 8 us late, IREF absent and a 20 us VDD dip behave as
-the sequencer intends at every corner (rows of ``signoff/lullwake.toml``).
-READY rises six clocks after the reset opens, because with the extracted OTA
-the step that the release leaves settles with a time constant of about 16 us
-at ff_hot: the output is then 4.3 to 4.6 mV from its level there in those
-cases, against 5 mV. In 30 mismatch samples at ff_hot a quarter of the parts
-exceed 5 mV at READY (design review H1, open). The 10 us wake-up is out of
-reach with this step, since about 4.2 us go to bias_ok and the
+wake-up cases with IREF absent and a 20 us VDD dip behave as the sequencer
+intends at every corner (rows of ``signoff/lullwake.toml``). With IREF 8 us
+late the output is 22.5 mV from its level at READY at ss_hot, because the
+elements' inner nodes have not settled when the reset opens (open). READY
+rises six clocks after the reset opens. The 10 us wake-up is out of reach
+with the present release step, since about 4.2 us go to bias_ok and the
 synchronisers.
+
+The high-pass corner stays inside its windows in 30 fixed-seed mismatch
+samples at ss_hot and ss_cold, where its nominal figure is lowest and
+highest: 9.69 to 17.68 Hz in the listen setting and 83.5 to 139.8 Hz in the
+fast one. The element's sourced and sunk limits differ by up to 10.6 % in
+the same samples at ss_hot (open).
 
 The comparator's hysteresis is 4 mV, centred on the threshold. With 0.6 mVrms
 of noise at its input, 1.34 times the channel's worst output noise, a slow
 signal crossing the threshold gives exactly one DET edge a crossing in every
 mismatch sample at every corner (row comparator_chatter). With 1 mVrms, the
-noise limit referred to the output, 3 of 10 samples at ff_hot give two extra
+noise limit referred to the output, 3 of 10 samples at ff_hot give up to four extra
 edges (open).
 
 A 100 Hz tone at 2.5 times the threshold holds DET high for about 3.7 ms of
-each cycle: WAKE follows the tone, READY stays high, and a 5 kHz burst at
-twice the threshold 1 ms after the tone is caught, at every corner
+each cycle, which reloads the fast window: WAKE follows the tone, READY stays
+high, and a 5 kHz burst at twice the threshold 1 ms after the tone is caught
+in the fast setting, at every corner
 (``burst`` bench, row burst_100hz).
 
 After three cycles of a 30 mV, 1 kHz burst that drives the output to both
-rails, the rest level returns to within 5.2 mV of its level before the burst
+rails, the rest level returns to within 3.9 mV of its level before the burst
 in 2 ms at every corner, for either sign of the last half-cycle (``overload``
 bench, row overload_recovery).
 
 After the plan's overload case, 50 ms of a 30 mV, 1 kHz burst with the
-sequencer in the loop, the rest level 20 ms later was within 3.1 mV of its
-level before at tt and ss_cold, 7.1 mV at ff_hot, and 26.6 mV below it at
-ss_hot, for either sign of the last half-cycle (``make overload-run`` on the
-schematic OTA and the circuits of commit 2842fac, one run at each corner
-outside CI). Run again on the circuits as committed, with the extracted OTA,
-it leaves +25.3 mV at tt, +28.8 mV at ss_cold, -0.7 mV at ss_hot and +7.6 mV
-at ff_hot at worst, so the case stays open.
+sequencer in the loop, the rest level 20 ms later is within 2.9 mV of its
+level before at tt, ss_cold and ss_hot and within 6.8 mV at ff_hot, for
+either sign of the last half-cycle (``make overload-run``, one run at each
+corner outside CI, schematic with the extracted OTA).
 
-Known limitation: sound present when the reset opens is stored on Cin, and
-only the pseudo-resistors let it go. Their high-pass corner is not bounded
-from below: the model bench fits 0.19 Hz at tt, 0.12 Hz at ss_cold, 1.6 Hz at
-ss_hot and 10.6 Hz at ff_hot. A 1 kHz tone at 0.75 times the threshold with
-its crest at the opening leaves the output swinging about a level 18 to
-41 mV from VCM at tt, ss_cold and ss_hot 20 ms later, and up to 18 mV at
-ff_hot (``tone`` bench, row tone_at_release, open). While it lasts, a stored
-level of that size moves the effective threshold.
+After the fast window has ended, a 5 kHz burst at twice the threshold is
+caught and one at half of it is not, at every corner (``burst_late`` bench).
+
+Sound present when the reset opens is stored on Cin and bled by the fast
+setting. Such a sound can trip DET inside the fast window, and WAKE follows
+it, because masking WAKE there would lengthen the wake-up. A 1 kHz tone at
+0.75 times the threshold with its crest at the opening is, for example, at
+up to 1.5 times the threshold half a period later. DET never toggles after
+the window from the stored level. A sustained sound above the threshold keeps
+the channel in the fast setting. A low-pitched sound (below about 150 Hz)
+that lies above the threshold only in the listen setting wakes the hub again
+each time the window ends, because the fast setting's corner attenuates it
+below the threshold while the window is open.
 
 Model
 -----
@@ -369,7 +446,9 @@ ss_hot and 119.6 dB at ff_hot.
 Curves
 ------
 
-Closed-loop gain and phase from the microphone source at tt, inverting (``ac`` bench, schematic with the extracted OTA):
+Closed-loop gain from the microphone source at tt in both settings of the
+pseudo-resistors, and the phase in the listen setting (``ac`` bench at
+fastset 0 and 1, schematic with the extracted OTA):
 
 .. image:: plots/gain.png
 

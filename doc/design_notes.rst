@@ -449,6 +449,108 @@ Sourced against sunk limit in mismatch
    samples at ss_hot outside (1.106), while the fast setting's 30 samples at
    tt lie within 0.913 to 1.028. The row element_ratio_mismatch stays listed.
 
+Overload run with the element in the macro
+   With the scaled transconductor and the fast window reloaded by DET, the
+   rest level 20 ms after 50 ms of a 30 mV, 1 kHz burst lies +2.78 and
+   +2.78 mV from the level before at tt, +0.65 and +0.72 mV at ss_cold,
+   +2.89 and +2.83 mV at ss_hot and +6.79 and +6.74 mV at ff_hot (output last
+   driven up, then down), against 10 mV (``make overload-run``, one run at
+   each corner and sign, eight runs four at a time with other simulations
+   sharing the cores, 147 minutes of wall time and 434 CPU-minutes). Two
+   signs alike within 0.06 mV show that the level comes from the window's end
+   rather than from the burst's last half-cycle.
+
+Tolerances of the overload figure
+   The three-cycle overload bench at tt (output last driven up) gave
+   -0.508 mV at the default tolerances and +0.173 mV with abstol 1e-15 and
+   chgtol 1e-18, a move of 0.68 mV, within the 1 mV that lets the default
+   setting judge it. The tight run took 63 CPU-minutes against about 3 at the
+   default (copies of the deck run by hand in a folder of their own).
+
+Listening operating point
+   Solved directly with the reset open, the listening operating point came
+   out 7 mV off at tt (sample 4) or not at all, and about half of 30 samples
+   at ss_cold fell back to ngspice's transient operating point. Each cmim
+   unit has 55 mohm from its plate to an inner node, so one rounding step of
+   a node voltage near 1 V (2.2e-16 V) puts about 4 fA through it, and the
+   101 units on each summing node add up to the elements' own picoamps. The
+   offset and rest benches now solve an operating point with the reset closed
+   (with a starting guess for the bias lines, the elements' inner nodes and
+   the logic, without which 8 of 30 samples failed at ss_cold), then a DC
+   sweep moves the reference node to the VCM level, opens the reset and
+   lowers a conductance across each element from 1 uS to 6e-25 S. The last
+   point is the listening operating point. The record opens the reset at
+   5 us under a 10 uS guide towards that point, released from 30 us, and
+   the measurement fails unless the output then lies within 0.1 mV of the
+   operating point (28 uV at worst). A run whose log shows the transient
+   fallback fails.
+
+Options lost at reset
+   Options set in a control block are restored to the netlist's at every
+   ngspice reset, so the later stages of the offset deck ran at the
+   defaults. The offset and rest decks set them on a .option line. The
+   element bench still sets them in its control block, so its fast sweep
+   runs at ngspice's defaults after its reset. Not fixed in this release:
+   the fast figures of the element bench were not run again with the
+   options on a .option line.
+
+Gain read too early
+   40 us after the step at the microphone source the gain was 7 to 15 %
+   short, because the loop settles with 16 to 21 us. It is read 100 us after
+   the step.
+
+IREF late at ss_hot
+   With IREF 8 us after EN at ss_hot the output was 22.5 mV from its level
+   at READY and the wake-up took 51.2 us (whole run of the clean clone,
+   ``wake`` at iref_delay 8 us), while tt, ss_cold and ff_hot stay within
+   1.8 mV. The elements' inner nodes settle 60 to 100 us after their bias
+   arrives (design review E3), and with IREF late the release comes before
+   they have settled at the slowest corner. Not fixed: the row
+   wake_iref_late is listed.
+
+Time of the whole run
+   The clean-clone ``.ci/run`` of commit b61c701 took 42 minutes of wall time
+   and 223 CPU-minutes on 8 cores, while other simulations shared the cores
+   (load 11 to 13), over the aim of 185 CPU-minutes. The table gives each
+   bench's runs and their wall time summed over the runs, from the run
+   folders' file times, which overstates CPU under that load by about half.
+
+   ============  =====  ===========  ===============
+   Bench         Runs   Run-minutes  Longest run (m)
+   ============  =====  ===========  ===============
+   tone          8      63.8         9.9
+   channel       9      49.3         6.4
+   offset        120    49.1         0.6
+   burst         4      47.4         11.9
+   overload      8      36.8         7.5
+   burst_late    4      27.4         7.1
+   wake          16     19.0         1.9
+   pd            4      10.4         2.8
+   model         4      6.0          1.8
+   chatter       20     4.8          0.3
+   ac            128    4.7          0.1
+   flow          1      2.8          2.8
+   rest          4      2.3          0.7
+   element       64     2.1          under 0.1
+   the rest      32     3.1          0.6
+   ============  =====  ===========  ===============
+
+   In ``signoff sim`` runs at a load of 7 to 12 the CPU of one run was
+   about 7.3 minutes for tone, 9.0 for burst and 7.3 for burst_late, and
+   0.23 minutes for an offset run. The clocked records take most of the
+   budget, so the tone's negative crest and the late bursts are the first
+   candidates to share one record (about 22 CPU-minutes less). Not done in
+   this release, and listed.
+
+Tone level against the time step
+   With the clocked tone record at tt and the negative crest, the level 2 ms
+   after FAST falls was -0.32, -1.86 and -3.01 mV at a largest step of 0.4,
+   0.25 and 0.125 us. chgtol 1e-18 moved it by 0.11 mV, and abstol 1e-15
+   moved the level at 4 ms by 0.19 mV. The spread grows in the second half
+   of the fast window. The 0.4 us step saved no CPU (433 against 436 s), so
+   the clocked records stay at 0.25 us. Not fixed: the figure does not yet
+   count as settled by the time step, and stays listed.
+
 Benches
 -------
 

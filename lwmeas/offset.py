@@ -1,12 +1,4 @@
-"""Input-referred offset and release margin of the channel at the wake threshold.
-
-From the listening operating point a small step at the microphone source
-gives the gain G of the same circuit, a slow falling ramp drives the output up
-until DET rises, and the ramp reversed brings it down until DET falls.
-vos_in = ((out at the rising edge - out at rest) - vth) / G, with out and vth
-against VCM and rest read before the step. The release margin is the falling
-trip's clearance over the rest level, referred to a threshold of 20 mV.
-"""
+"""Input-referred offset and release margin of the channel at the wake threshold."""
 
 import argparse
 import sys
@@ -53,7 +45,11 @@ def trips(times, detect, logic_high, ramp_at, turn_at):
 
 def offset(times, source, output, detect, threshold, logic_high, step_at, ramp_at, turn_at,
            reference=0.02):
-    """Return (vos_in, gain, rest, release margin); output and threshold are against VCM."""
+    """Return (vos_in, gain, rest, release margin); output and threshold are against VCM.
+
+    vos_in = ((out at DET's rise - rest) - vth) / G, with rest read before the
+    step; the margin is `reference` less (VTH - out at DET's fall) less rest.
+    """
     if not len(times) == len(threshold):
         raise MeasureError("vectors of unequal length")
     stage_gain = gain(times, source, output, step_at, ramp_at)

@@ -5,8 +5,12 @@ macro on IHP SG13G2 for a sensor-hub chip. A microphone drives a 40 dB
 capacitive-feedback gain stage built around a two-stage OTA, compensated by a
 Miller capacitor with a series nulling resistor. A continuous-time comparator
 with 4 mV of hysteresis compares the amplified signal with the hub's threshold
-and raises WAKE. A sequencer on the hub's 1.2 V core supply wakes the channel
-from power-down in about 18 us, and in power-down the macro draws nanoamps. The OTA
+and raises WAKE. The pseudo-resistors across the feedback capacitors are
+scaled transconductors with a listen setting (high-pass corner 10.6 to
+16.4 Hz) and a fast setting (90 to 132 Hz) that the sequencer selects after
+each release and while DET is high. A sequencer on the hub's 1.2 V core supply
+wakes the channel from power-down in about 18 us, and in power-down the macro
+draws nanoamps. The OTA
 with its Miller network is drawn, and every bench of the channel simulates
 its extracted netlist.
 
@@ -19,65 +23,72 @@ its extracted netlist.
              +-- reset sw ------+                               v
                           lw_ota ---- out -------------- lw_comp -- DET -----> lw_seq --> READY, WAKE
  VCM -- pseudo-R', sw', Cf' ----+                                                ^  ^   |
- VSS -- Cin' ------------ inp --+                          CLK, EN, RST_N -------+  |   | bias_en, amp_rst
-                                                                                    |   | (FAST: not used yet)
+ VSS -- Cin' ------------ inp --+                          CLK, EN, RST_N -------+  |   | bias_en, amp_rst, fast
+                                                                                    |   |
  IREF --> lw_pdsw --> lw_bias --> vbp vbpc vbn vbnc VCM ---- bias_ok (VCORE) -------+   |
              ^  clamps, IREF switch, VCORE detector  <-- pd --- lw_ls <----------------+
                                       rst, rstb to both switches <-- lw_ls <-- inv <---+
+          lw_psbias -- tails, rail --> both pseudo-Rs <-- fast --- lw_ls <-- buf <----+
 ```
 
 ## Results
 
 The channel's figures are from one `signoff run signoff/lullwake.toml` of
-the circuits and benches as committed here, in a clean clone by `.ci/run`,
-except the last row, from `make overload-run` runs outside CI. Every block is simulated from its schematic netlist except the OTA,
-which is simulated from its extracted layout (capacitance only); the worst
-corner is named.
+the circuits and benches of commit b61c701, in a clean clone by `.ci/run`,
+except the last row, from `make overload-run` runs outside CI. Every block is
+simulated from its schematic netlist except the OTA, which is simulated from
+its extracted layout (capacitance only); the worst corner is named.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Closed-loop gain at 1 kHz | 40 +- 0.5 dB | 39.85 dB | ss_hot |
-| Input noise, 100 Hz to 20 kHz | at most 10 uVrms | 4.48 uVrms | ff_hot |
-| OTA phase margin, reset follower at VCM = 1.3 V | at least 55 deg | 65.2 deg | ff_hot |
-| OTA phase margin, 40 dB loop | at least 55 deg | 90.5 deg | ff_hot |
+| Closed-loop gain at 1 kHz | 40 +- 0.5 dB | 39.74 dB | ff_hot |
+| Input noise, 100 Hz to 20 kHz | at most 10 uVrms | 4.56 uVrms | ff_hot |
+| OTA phase margin, reset follower at VCM = 1.3 V | at least 55 deg | 65.0 deg | ff_hot |
+| OTA phase margin, 40 dB loop | at least 55 deg | 90.5 deg | ss_hot |
 | OTA open-loop DC gain, in the channel | at least 80 dB | 119.3 dB | ff_hot |
-| Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | 0.146 mV | ff_hot |
-| Wake-up, EN to READY with the output settled | at most 20 us | 18.2 us | tt |
-| Active current | at most 200 uA at tt | 114 uA | tt |
-| Power-down current, VDD and IREF pins | at most 100 nA | 11.6 nA | ff_hot |
-| Core-supply leakage in power-down (reported) | none | 41 nA | ff_hot |
+| Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | 0.099 mV | ss_hot |
+| Wake-up, EN to READY with the output settled | at most 20 us | 18.2 us | ss_hot |
+| Active current | at most 200 uA at tt | 118 uA | tt |
+| Power-down current, VDD and IREF pins | at most 100 nA | 12.2 nA | ff_hot |
+| Core-supply leakage in power-down (reported) | none | 48 nA | ff_hot |
 | Bias start-up to 1 % | at most 10 us | 3.1 us | ss_cold |
 | Wrong decisions of the whole channel, vth 20 and 200 mV | 0 | 0 | every corner |
-| Model against transistors, input noise (model bench) | +-1.5 dB | -0.16 dB | ss_cold |
+| Model against transistors, input noise (model bench) | +-1.5 dB | -0.27 dB | ss_cold |
 | Sequencer bench and reset test | 0 failures, 0 unknowns | 0, 0 | |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.70 ns, 0.115 ns | slow and fast Liberty |
-| Output error at READY, own row | +-5 mV | 4.32 mV | ff_hot |
-| IREF 8 us late, IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | 4.58 and 4.59 mV of error at ff_hot, READY as intended | every corner |
-| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 53.0 uVrms | ff_hot |
-| Output step when the reset opens, own row | +-10 mV | -6.21 mV | ff_hot |
-| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | -5.10 mV | ff_hot |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.68 ns, 0.101 ns | slow and fast Liberty |
+| Listen corner, own row, and in 30 samples at ss_hot and ss_cold | 9 to 20 Hz | 10.7 Hz, samples 9.69 to 17.7 Hz | ss_hot |
+| Fast corner, own row, and in 30 samples at ss_hot and ss_cold | 80 to 150 Hz | 90.9 Hz, samples 83.5 to 139.8 Hz | ss_hot |
+| Element's sourced against sunk limit, listen, own row | 0.9 to 1.1 | 1.048 | ss_hot |
+| The same in 30 samples at ss_hot | 0.9 to 1.1 | 1.106 (open) | ss_hot |
+| Element's sourced against sunk limit, fast, and in 30 samples at tt | 0.9 to 1.1 | 0.962, samples 0.913 | tt |
+| Element's offset, sigma of 30 samples | at most 1.5 mV | 1.23 mV | ss_hot |
+| Rest level at the listening operating point, own row | +-4 mV | -0.033 mV | ff_hot |
+| Release margin at vth 20 mV, mean - 3 sigma of 30 samples, own row | at least 1.5 mV | 10.6 mV | ss_cold |
+| Output error at READY, own row | +-5 mV | -1.91 mV | ss_hot |
+| Output error at READY with IREF 8 us late, own row | +-5 mV | -22.5 mV (open) | ss_hot |
+| IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | READY as intended, 2.77 mV of error after the dip | every corner |
+| Output step 60 us after the reset opens, own row | +-10 mV | 3.13 mV | ss_cold |
+| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 49.0 uVrms | ff_hot |
+| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | 3.90 mV | ff_hot |
 | 100 Hz tone above the threshold, then a burst: wrong decisions, own row | 0 | 0 | every corner |
-| Level stored from a 0.75 vth tone at release, 20 ms on, own row | +-10 mV | -41.4 mV (open) | tt |
+| Level from a 0.75 vth tone at release, 2 ms after the fast window, own row | +-10 mV | -2.28 mV | ss_cold |
+| DET edges after the fast window in that record, own row | 0 | 0 | every corner |
+| Fast window in clocks, own rows | 8192 +- 2 | 8194 | every corner |
+| Bursts at 2 and 0.5 vth after the fast window: wrong decisions, own row | 0 | 0 | every corner |
 | Comparator chatter, 10 samples, 0.6 mVrms of noise, own row | 0 extra edges | 0 | every corner |
-| Comparator chatter, 10 samples, 1 mVrms (the noise limit), own row | 0 extra edges | 2 in 3 samples (open) | ff_hot |
-| Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | +28.8 mV (open) | ss_cold |
+| Comparator chatter, 10 samples, 1 mVrms (the noise limit), own row | 0 extra edges | 4 in 3 samples (open) | ff_hot |
+| Rest level 20 ms after a 50 ms 30 mV burst, `make overload-run` outside CI | +-10 mV | +6.79 mV | ff_hot |
 
 The drawn OTA alone (`signoff run signoff/lw_ota.toml`) passes DRC and LVS
 with netgen, its extracted open-loop gain is 119.6 to 123.1 dB over the
 corners, and it covers 64052 um2 (361.6 by 177.1 um). The project's own rule
 measurements find every N+ area within 19.1 um of a substrate tie.
 
-The stretch rows read 4.48 uVrms of noise against 6 (met) and 18.2 us of
+The stretch rows read 4.56 uVrms of noise against 6 (met) and 18.2 us of
 wake-up against 10 (missed, and out of reach while the release step settles
-with a time constant of about 16 us at ff_hot). READY rises six clocks after
-the reset opens so that the output is within 5 mV of its level at nominal;
-with mismatch at ff_hot a quarter of the parts are not (listed). The tone stored at release and
-the level left by a long overload are the macro's known limitations, because
-the first cut's pseudo-resistor corner is not bounded from below. Revision 3's
-balanced pseudo-resistor, meant to bound it, was built and withdrawn; the
-sequencer already raises FAST, which drives nothing yet. Everything still
-open is listed in `signoff/pending`, which CI prints. The datasheet is
-`doc/datasheet.rst`.
+with a time constant of about 16 us at ff_hot). The input noise in the fast
+setting is 5.36 uVrms at worst (reported). Everything still open is listed in
+`signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
 
 ## Building and testing
 
@@ -89,7 +100,8 @@ flow scripts in `$FLOW_HOME`, and the IHP SG13G2 kit with sg13g2_stdcell under
 `$PDK_ROOT`, which the machine image carries, and Python 3 with the packages
 of `requirements.txt`.
 
-Build the netlists, the drawn OTA and the sequencer's d_cosim model, then run
+Install the Python packages of `requirements.txt`, build the netlists, the
+drawn OTA and the sequencer's d_cosim model, then run
 the channel bench at the typical corner and print its figures:
 
     make channel
@@ -105,9 +117,11 @@ and its flow):
 
 Records too long for CI are make targets whose results the design notes
 record: `make overload-run` (the plan's overload case, a 50 ms burst of
-30 mV peak with the sequencer in the loop, about 50 minutes a run),
-`make rest-run` (the output's rest level 200 ms after release with no
-input, with tightened tolerances, about five and a half hours a run),
+30 mV peak with the sequencer in the loop, 50 to 80 minutes a run),
+`make rest-run` (the output released from power-down through the reset with
+no input, abstol 1e-15 and chgtol 1e-18, followed for three listen time
+constants after the fast window at tt and ss_hot, an estimated ten minutes a
+run, not yet run to its end),
 `make -j5 crossings` (each block's shortest bench at the crossings of the
 specification's ranges that the sign-off corners leave out) and
 `make records` (the model's false-trigger rate and burst detection, from the
