@@ -511,7 +511,9 @@ IREF late at ss_hot
 Time of the whole run
    The clean-clone ``.ci/run`` of commit b61c701 took 42 minutes of wall time
    and 223 CPU-minutes on 8 cores, while other simulations shared the cores
-   (load 11 to 13), over the aim of 185 CPU-minutes. The table gives each
+   (load 11 to 13), over the aim of 185 CPU-minutes; the run of 178cbbc,
+   with the same simulations and the cores to itself, took 29.8 minutes and
+   225 CPU-minutes. The table gives each
    bench's runs and their wall time summed over the runs, from the run
    folders' file times, which overstates CPU under that load by about half.
 
