@@ -7,7 +7,7 @@ wake-up of the whole macro from power-down, sequencer in the loop
 * supplies ramp up at the start: the run begins with every node discharged,
 * the deepest power-down state (vcm and both inputs at vss). With dip=1 vdd
 * falls to 0 for 20 us while ready is high.
-.param iref_delay=0 iref_on=1 dip=0
+.param iref_delay=0 iref_on=1 dip=0 iref_plain=0
 vdd vdd 0 pwl(0 0 2u {vdd} 100u {vdd} 101u {vdd*(1-dip)} 121u {vdd*(1-dip)} 122u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
 
@@ -15,11 +15,15 @@ vcore vcore 0 pwl(0 0 2u {vcore})
 xhub clk rst_n en tb_hub
 
 * hub's reference current, switched on over 200 ns from the enable edge (or
-* iref_delay later, or never), and collapsing with vdd as the hub's would
+* iref_delay later, or never), and collapsing with vdd as the hub's would.
+* iref_plain=1 leaves out the hub's 1 pF, which holds the pin's far side at
+* vdd in power-down and dumps about 2 pC into the bias when the pin connects.
 virefon irefon 0 pwl(0 0 {20.52u+iref_delay} 0 {20.72u+iref_delay} {iref_on})
 biref vdd hub i = 1u * v(irefon) * min(1, max(0, v(vdd) - 2))
 rhub vdd hub 100meg
+.if (iref_plain == 0)
 chub vdd hub 1p
+.endif
 viref irefp hub 0
 
 vmic source 0 0.8
@@ -39,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 rshunt=1e15
-tran 20n 260u 0 0.25u uic
-wrdata wake.txt v(en) v(ready) v(xdut.amp_rst) v(xdut.xafe.out) i(vdd)
+tran 20n 330u 0 0.25u uic
+wrdata wake.txt v(en) v(ready) v(xdut.amp_rst) v(xdut.xafe.out) v(vcm) i(vdd)
 .endc
 .end

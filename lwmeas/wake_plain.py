@@ -1,0 +1,121 @@
+"""Wake-up with a plain reference current, against the listening operating point of the rest deck."""
+
+import argparse
+import os
+import re
+import sys
+
+from lwmeas.rest import read_level, true_operating_point
+from lwmeas.waves import MeasureError, column, core_supply, crossings, emit, interpolate, read_table
+from lwmodel import decks
+
+RECORD_AFTER_ENABLE = 300e-6
+
+
+def read_lines(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        return handle.read().splitlines()
+
+
+def compose(deck_path, root, header, netlist, parameters):
+    """A bench deck with signoff's header and netlist and the project's includes written in.
+
+    The project's files name the checkout as $ROOT, which is filled in. Each
+    parameter becomes a .param line ahead of .end, which overrides the deck's
+    default as signoff's own lines do.
+    """
+    lines = read_lines(deck_path)
+    if not lines or lines[0].startswith("."):
+        raise MeasureError(f"{deck_path}: no title line")
+    if lines[-1].strip().lower() != ".end":
+        raise MeasureError(f"{deck_path}: does not end with .end")
+    body = []
+    for line in lines[1:-1]:
+        found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if found:
+            body += read_lines(os.path.join(root, found.group(1)))
+        else:
+            body.append(line)
+    body = [line.replace("$ROOT", root) for line in body]
+    settings = [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])
+
+
+def deviation(times, enable, ready, output, level, logic_high, after_enable=RECORD_AFTER_ENABLE):
+    """Return (error at READY, the signed largest deviation from READY to the end).
+
+    Both are the output less `level`. READY must rise once after the enable
+    and stay high to the end of a record that runs at least `after_enable`
+    past the enable.
+    """
+    if not len(times) == len(enable) == len(ready) == len(output):
+        raise MeasureError("vectors of unequal length")
+    half = logic_high / 2
+    enable_edges = crossings(times, enable, half, +1)
+    if not enable_edges:
+        raise MeasureError("enable never rises")
+    start = enable_edges[0]
+    if times[-1] < start + after_enable:
+        raise MeasureError(f"the record stops {(times[-1] - start) * 1e6:.1f} us after the enable")
+    ready_edges = [edge for edge in crossings(times, ready, half, +1) if edge > start]
+    if not ready_edges:
+        raise MeasureError("ready never rises after enable")
+    ready_at = ready_edges[0]
+    watched = [(value, level_of_ready) for time, value, level_of_ready in zip(times, output, ready)
+               if time > ready_at]
+    if not watched:
+        raise MeasureError("the record ends at ready")
+    if any(high < half for _, high in watched):
+        raise MeasureError("ready falls after it rises")
+    at_ready = interpolate(times, output, ready_at) - level
+    worst = at_ready
+    for value, _ in watched:
+        if abs(value - level) > abs(worst):
+            worst = value - level
+    return at_ready, worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wake-up with a plain IREF against the listening level")
+    parser.add_argument("--rest-deck", default="benches/rest.sp")
+    parser.add_argument("--wake-deck", default="benches/wake.sp")
+    args = parser.parse_args(argv)
+    try:
+        settings = {}
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            settings[name] = os.environ.get(name)
+            if not settings[name]:
+                raise MeasureError(f"{name} is not set; the bench runs under signoff")
+        folder, header, netlist = settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+        root = os.getcwd()
+        vcore = core_supply()
+
+        rest_folder = os.path.join(folder, "rest")
+        os.makedirs(rest_folder, exist_ok=True)
+        decks.run(compose(args.rest_deck, root, header, netlist, {}), "run", rest_folder)
+        true_operating_point(os.path.join(rest_folder, "run.log"))
+        level = read_level(os.path.join(rest_folder, "operating_point.txt"))
+
+        wake_folder = os.path.join(folder, "wake")
+        os.makedirs(wake_folder, exist_ok=True)
+        decks.run(compose(args.wake_deck, root, header, netlist, {"iref_plain": 1}), "run", wake_folder)
+        path = os.path.join(wake_folder, "wake.txt")
+        table = read_table(path)
+        times = column(table, "time", path)
+        output = [out - vcm for out, vcm in zip(column(table, "v(xdut.xafe.out)", path),
+                                                 column(table, "v(vcm)", path))]
+        at_ready, worst = deviation(times, column(table, "v(en)", path), column(table, "v(ready)", path),
+                                    output, level, vcore)
+    except (MeasureError, OSError) as problem:
+        print(f"wake_plain: {problem}", file=sys.stderr)
+        return 1
+    emit("rest_mv", level * 1e3)
+    emit("ready_mv", at_ready * 1e3)
+    emit("deviation_mv", worst * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
