@@ -4,9 +4,8 @@ Lullwake Listener datasheet
 Lullwake Listener is a single-channel acoustic wake-up front end for a
 sensor-hub chip, built as a hard macro on IHP SG13G2. An analog microphone
 drives a capacitive-feedback gain stage of 40 dB around a two-stage Miller
-OTA with a nulling resistor. A continuous-time comparator with 4 mV of
-hysteresis compares the amplified signal with the hub's threshold and raises
-WAKE. A sequencer in the 1.2 V core domain wakes the channel from power-down
+OTA with a nulling resistor. A continuous-time comparator with hysteresis
+compares the amplified signal with the hub's threshold and raises WAKE. A sequencer in the 1.2 V core domain wakes the channel from power-down
 in about 18 us on the hub's 1 MHz clock.
 
 Pins
@@ -55,7 +54,8 @@ Pins
    * - EN
      - input
      - core
-     - listen request, synchronous to CLK; low clears the sequencer at once
+     - listen request, synchronous to CLK; low clears the sequencer at once.
+       Raise EN only once VDD is within 3.0 to 3.6 V (see Operation)
    * - READY
      - output
      - core
@@ -98,6 +98,11 @@ synchroniser clocks the sequencer holds the reset for N_RST = 8 clocks, opens
 it, and raises READY N_SETTLE = 6 clocks later. If bias_ok falls while the
 channel is on, READY falls and the reset closes until the count has run
 again.
+
+Raise EN only once VDD is within 3.0 to 3.6 V. An EN raised while VDD ramps
+can open the reset at too low a VDD and leave the output far from VCM with
+READY high for milliseconds. Take EN low and high again once VDD is in
+range.
 
 The pseudo-resistors across Cf and Cf' are scaled transconductors. Each
 conducts K tanh(v/2nUT) between its driven end and its summing node, alike
@@ -358,7 +363,8 @@ in transient, so no transient shows it.
 The active current from VDD is 118 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF absent and a 20 us VDD dip behave as the sequencer
-intends at every corner (rows of ``signoff/lullwake.toml``). With IREF 8 us
+intends at every corner (rows of ``signoff/lullwake.toml``), except that a
+VDD dip gives one WAKE pulse before READY falls. With IREF 8 us
 late the output is 22.5 mV from its level at READY at ss_hot, because the
 elements' inner nodes have not settled when the reset opens (open). READY
 rises six clocks after the reset opens. The 10 us wake-up is out of reach
@@ -371,7 +377,10 @@ highest: 9.69 to 17.68 Hz in the listen setting and 83.5 to 139.8 Hz in the
 fast one. The element's sourced and sunk limits differ by up to 10.6 % in
 the same samples at ss_hot (open).
 
-The comparator's hysteresis is 4 mV, centred on the threshold. With 0.6 mVrms
+The comparator's hysteresis is centred on the threshold. It is 3.8 to 4.2 mV
+over the corners, each figure the mean of five fixed-seed mismatch samples
+of lw_comp with its bias (model bench, ``signoff sim`` at each corner of
+commit 41c8880, schematic). With 0.6 mVrms
 of noise at its input, 1.34 times the channel's worst output noise, a slow
 signal crossing the threshold gives exactly one DET edge a crossing in every
 mismatch sample at every corner (row comparator_chatter). With 1 mVrms, the

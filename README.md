@@ -4,8 +4,8 @@ Lullwake Listener is an always-listening acoustic wake-up front end, a hard
 macro on IHP SG13G2 for a sensor-hub chip. A microphone drives a 40 dB
 capacitive-feedback gain stage built around a two-stage OTA, compensated by a
 Miller capacitor with a series nulling resistor. A continuous-time comparator
-with 4 mV of hysteresis compares the amplified signal with the hub's threshold
-and raises WAKE. The pseudo-resistors across the feedback capacitors are
+with hysteresis compares the amplified signal with the hub's threshold and
+raises WAKE. The pseudo-resistors across the feedback capacitors are
 scaled transconductors with a listen setting (high-pass corner 10.6 to
 16.4 Hz) and a fast setting (90 to 132 Hz) that the sequencer selects after
 each release and while DET is high. A sequencer on the hub's 1.2 V core supply
