@@ -11,7 +11,7 @@ vcore vcore 0 pwl(0 0 2u {vcore})
 xhub clk rst_n en tb_hub
 xiref irefp vdd tb_iref_switched
 
-* microphone: silent until FAST has fallen (8.22 ms at tt), then 5 khz bursts
+* microphone: silent until FAST has fallen (8.23 ms at tt), then 5 khz bursts
 * of three cycles at half and twice the threshold referred to the input; the
 * marker is -1 during the burst below, +1 during the one above. The burst
 * below comes first, because DET reloads the fast window, and the burst above

@@ -14,8 +14,8 @@ xiref irefp vdd tb_iref_switched
 * microphone: a steady 1 khz background at 0.75 times the threshold referred
 * to the input (0.3 mV peak at vth = 40 mV), which must not wake the hub once
 * the fast window has ended. Its crest falls on the release at tt (amp_rst
-* falls at 32.58 us); crest = 1 or -1 picks the sign.
-.param crest=1 level={0.75*vth/100} release=32.58u
+* falls at 34.58 us); crest = 1 or -1 picks the sign.
+.param crest=1 level={0.75*vth/100} release=34.58u
 bmic source 0 v = 0.8 + {crest} * level * cos(6.283185e3 * (time - release))
 xmic in source tb_microphone
 xvth vth vcm tb_threshold

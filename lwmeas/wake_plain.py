@@ -44,7 +44,7 @@ def compose(deck_path, root, header, netlist, parameters):
 
 
 def deviation(times, enable, ready, output, level, logic_high, after_enable=RECORD_AFTER_ENABLE):
-    """Return (error at READY, the signed largest deviation from READY to the end).
+    """Return (enable to READY, error at READY, the signed largest deviation from READY to the end).
 
     Both are the output less `level`. READY must rise once after the enable
     and stay high to the end of a record that runs at least `after_enable`
@@ -74,7 +74,7 @@ def deviation(times, enable, ready, output, level, logic_high, after_enable=RECO
     for value, _ in watched:
         if abs(value - level) > abs(worst):
             worst = value - level
-    return at_ready, worst
+    return ready_at - start, at_ready, worst
 
 
 def main(argv=None):
@@ -106,11 +106,12 @@ def main(argv=None):
         times = column(table, "time", path)
         output = [out - vcm for out, vcm in zip(column(table, "v(xdut.xafe.out)", path),
                                                  column(table, "v(vcm)", path))]
-        at_ready, worst = deviation(times, column(table, "v(en)", path), column(table, "v(ready)", path),
+        t_ready, at_ready, worst = deviation(times, column(table, "v(en)", path), column(table, "v(ready)", path),
                                     output, level, vcore)
     except (MeasureError, OSError) as problem:
         print(f"wake_plain: {problem}", file=sys.stderr)
         return 1
+    emit("t_ready_us", t_ready * 1e6)
     emit("rest_mv", level * 1e3)
     emit("ready_mv", at_ready * 1e3)
     emit("deviation_mv", worst * 1e3)

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module lw_seq #(
-  parameter int N_RST    = 8,
-  parameter int N_SETTLE = 6,
+  parameter int N_RST    = 10,
+  parameter int N_SETTLE = 4,
   parameter int N_FAST   = 8192
 ) (
   input  logic clk,

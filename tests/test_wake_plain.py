@@ -18,28 +18,34 @@ def record(bumps, stop=340e-6, ready_at=40e-6):
 
 def test_error_at_ready_and_largest_deviation():
     times, enable, ready, output = record([(40e-6, 1e-3), (100e-6, 3e-3)])
-    at_ready, worst = deviation(times, enable, ready, output, LEVEL, HIGH)
+    t_ready, at_ready, worst = deviation(times, enable, ready, output, LEVEL, HIGH)
+    assert t_ready == pytest.approx(20e-6, abs=0.3e-6)
     assert at_ready == pytest.approx(1e-3, abs=1e-9)
     assert worst == pytest.approx(3e-3, abs=1e-9)
 
 
 def test_largest_deviation_keeps_its_sign_in_either_order():
     times, enable, ready, output = record([(100e-6, 3e-3), (200e-6, -6e-3)])
-    assert deviation(times, enable, ready, output, LEVEL, HIGH)[1] == pytest.approx(-6e-3, abs=1e-9)
+    assert deviation(times, enable, ready, output, LEVEL, HIGH)[2] == pytest.approx(-6e-3, abs=1e-9)
     times, enable, ready, output = record([(100e-6, -6e-3), (200e-6, 3e-3)])
-    assert deviation(times, enable, ready, output, LEVEL, HIGH)[1] == pytest.approx(-6e-3, abs=1e-9)
+    assert deviation(times, enable, ready, output, LEVEL, HIGH)[2] == pytest.approx(-6e-3, abs=1e-9)
     times, enable, ready, output = record([(100e-6, 6e-3), (200e-6, -3e-3)])
-    assert deviation(times, enable, ready, output, LEVEL, HIGH)[1] == pytest.approx(6e-3, abs=1e-9)
+    assert deviation(times, enable, ready, output, LEVEL, HIGH)[2] == pytest.approx(6e-3, abs=1e-9)
 
 
 def test_deviation_before_ready_does_not_count():
     times, enable, ready, output = record([(30e-6, 20e-3), (150e-6, 2e-3)])
-    assert deviation(times, enable, ready, output, LEVEL, HIGH) == pytest.approx((0.0, 2e-3), abs=1e-9)
+    assert deviation(times, enable, ready, output, LEVEL, HIGH)[1:] == pytest.approx((0.0, 2e-3), abs=1e-9)
 
 
 def test_level_is_taken_off():
     times, enable, ready, output = record([])
-    assert deviation(times, enable, ready, output, 0.0, HIGH) == pytest.approx((LEVEL, LEVEL), abs=1e-12)
+    assert deviation(times, enable, ready, output, 0.0, HIGH)[1:] == pytest.approx((LEVEL, LEVEL), abs=1e-12)
+
+
+def test_ready_time_runs_from_the_enable():
+    times, enable, ready, output = record([], ready_at=39e-6)
+    assert deviation(times, enable, ready, output, LEVEL, HIGH)[0] == pytest.approx(19e-6, abs=0.3e-6)
 
 
 def test_short_record_fails():

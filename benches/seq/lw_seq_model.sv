@@ -5,8 +5,8 @@
 // so that a slip in the design's transitions or its window is not repeated
 // here.
 module lw_seq_model #(
-  parameter int N_RST    = 8,
-  parameter int N_SETTLE = 6,
+  parameter int N_RST    = 10,
+  parameter int N_SETTLE = 4,
   parameter int N_FAST   = 8192
 ) (
   input  logic clk,

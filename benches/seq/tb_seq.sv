@@ -12,8 +12,8 @@ module tb_seq;
   // pair 0 is small with READY inside the release window, pair 1 has a
   // window shorter than its settle, so FAST falls before READY rises, and
   // pair 2 has the product's parameters
-  localparam int RST[PAIRS]    = '{8, 5, 8};
-  localparam int SETTLE[PAIRS] = '{3, 4, 6};
+  localparam int RST[PAIRS]    = '{8, 5, 10};
+  localparam int SETTLE[PAIRS] = '{3, 4, 4};
   localparam int FAST[PAIRS]   = '{5, 2, 8192};
 
   localparam int SMALL   = 0;
