@@ -94,8 +94,8 @@ Operation
 EN is sampled on the first clock edge, which enables the bias while the
 amplifier's reset stays closed. The hub's IREF arrives with EN, and bias_ok
 rises once a mirrored copy of it exceeds 0.14 to 0.46 uA. After two
-synchroniser clocks the sequencer holds the reset for N_RST = 8 clocks, opens
-it, and raises READY N_SETTLE = 6 clocks later. If bias_ok falls while the
+synchroniser clocks the sequencer holds the reset for N_RST = 10 clocks,
+opens it, and raises READY N_SETTLE = 4 clocks later. If bias_ok falls while the
 channel is on, READY falls and the reset closes until the count has run
 again.
 
@@ -135,10 +135,10 @@ The sequencer's parameters:
      - Default
      - Meaning
    * - N_RST
-     - 8
+     - 10
      - clocks of reset after bias_ok is seen
    * - N_SETTLE
-     - 6
+     - 4
      - clocks from the reset opening to READY
    * - N_FAST
      - 8192
@@ -154,7 +154,13 @@ block simulated from its schematic netlist except the OTA, which is simulated
 from its extracted layout (capacitance only). The model's row is from the
 model bench in the same run. The corners are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the
-passives at their matching extremes and vth = 40 mV unless stated.
+passives at their matching extremes and vth = 40 mV unless stated. The
+wake-up rows, the output step after the reset opens and the rows with a
+plain IREF are from ``signoff sim`` runs of the ``wake`` and ``wake_plain``
+benches at the four corners at commit f03e165, which set the reset and
+settle counts of the sequencer; IREF comes from the hub model of the
+benches (1 uA with 100 Mohm and 1 pF across the source) unless the row says
+plain (1 uA with 100 Mohm and no capacitor).
 
 .. list-table::
    :header-rows: 1
@@ -280,24 +286,38 @@ passives at their matching extremes and vth = 40 mV unless stated.
      - us
    * - Output error at READY
      - +-5
-     - -0.52
-     - -1.70
-     - -1.91
-     - 1.76
+     - -0.67
+     - -2.05
+     - -2.00
+     - 1.97
      - mV
    * - Output error at READY, IREF 8 us late
      - +-5
-     - -0.50
-     - -1.69
-     - -22.48 (open)
-     - 1.76
+     - -0.67
+     - -2.05
+     - -2.12
+     - 1.97
+     - mV
+   * - Wake-up, EN to READY, plain IREF
+     - 20
+     - 19.00
+     - 19.09
+     - 19.03
+     - 19.13
+     - us
+   * - Largest deviation from the operating point from READY to 300 us after EN, plain IREF
+     - +-5
+     - 1.55
+     - 3.60
+     - 3.18
+     - -1.97
      - mV
    * - Output step 60 us after the reset opens
      - +-10
-     - 1.08
-     - 3.13
-     - 2.86
-     - -2.42
+     - 1.09
+     - 3.11
+     - 2.64
+     - -2.44
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven up
      - +-10
@@ -364,10 +384,13 @@ The active current from VDD is 118 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF absent and a 20 us VDD dip behave as the sequencer
 intends at every corner (rows of ``signoff/lullwake.toml``), except that a
-VDD dip gives one WAKE pulse before READY falls. With IREF 8 us
-late the output is 22.5 mV from its level at READY at ss_hot, because the
-elements' inner nodes have not settled when the reset opens (open). READY
-rises six clocks after the reset opens. The 10 us wake-up is out of reach
+VDD dip gives one WAKE pulse before READY falls. The reset follower needs
+12.7 to 13.1 us from EN to settle at ss_hot, most of it for the OTA to start,
+so the reset stays closed for ten clocks after bias_ok and READY rises four
+clocks after it opens. The operating point that the deviation row refers to
+is the rest bench's listening operating point at the same corner, and from
+READY on the output then moves only by the switches' release step and VCM's
+later fall of about 0.5 mV. The 10 us wake-up is out of reach
 with the present release step, since about 4.2 us go to bias_ok and the
 synchronisers.
 

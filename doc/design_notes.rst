@@ -503,10 +503,11 @@ IREF late at ss_hot
    With IREF 8 us after EN at ss_hot the output was 22.5 mV from its level
    at READY and the wake-up took 51.2 us (whole run of the clean clone,
    ``wake`` at iref_delay 8 us), while tt, ss_cold and ff_hot stay within
-   1.8 mV. The elements' inner nodes settle 60 to 100 us after their bias
-   arrives (design review E3), and with IREF late the release comes before
-   they have settled at the slowest corner. Not fixed: the row
-   wake_iref_late is listed.
+   1.8 mV. It was put down to the elements' inner nodes, which settle 60 to
+   100 us after their bias arrives (design review E3). The cause was the
+   reset follower, which had not settled when the reset opened; the entry
+   "Release before the follower had settled" under Sequencer has the runs
+   and the fix.
 
 Time of the whole run
    The clean-clone ``.ci/run`` of commit b61c701 took 42 minutes of wall time
@@ -686,6 +687,40 @@ Output error at READY after the extracted OTA
    clocks: 4.32, 4.58 and 4.59 mV at ff_hot, with wake-up 18.0 to 18.2 us
    over the corners (whole signoff run, schematic with the extracted OTA).
    The margin holds at nominal only (design review H1).
+
+Release before the follower had settled
+   With IREF from a plain current source (1 uA with 100 Mohm and no
+   capacitor across it), the output at ss_hot left the 5 mV band 10 to 20 us
+   after READY and peaked 5.78 mV from the listening operating point
+   (``wake_plain``, signoff sim). The hub model of the other wake cases
+   holds its 1 pF at VDD in power-down and dumps about 2 pC into the bias
+   when the pin connects, so its bias_ok came about 1 us earlier and hid
+   most of it. In copies of the wake deck at ss_hot (plain source, extracted
+   OTA, sequencer in d_cosim), bias_ok rose 2.6 us after EN and vbp settled
+   0.5 us later, but the OTA's fold nodes had been pumped to about 2.2 V by
+   the pair's tail before the sinks' gate (26 pF from 8 uA) came up. They
+   came down on the 2 uA that the fold leaves, so the output sat at 0.71 V
+   until 8.5 us after EN and reached VCM 10.9 us after it. The follower's
+   input difference was -34 uV when the reset opened 13.1 us after EN,
+   against -9 uV settled, and about 120 times that difference reached the
+   output. With the elements' summing-node pins tied to a fixed source
+   instead of the summing nodes, the output moved just as much (6.1 mV), so
+   the elements' inner nodes were not the cause. With IREF 8 us late the
+   reset opened 18.0 us after EN with the follower 175 uV from settled.
+
+   The reset now stays closed for N_RST = 10 clocks after bias_ok and READY
+   rises N_SETTLE = 4 clocks after the release, at the same clock as
+   before. Eleven and three met the same rows, but the review of the change
+   (design review N1) showed that three settle clocks leave 0.84 of the
+   release step at READY against 0.72 with six, and six mismatch samples at
+   ff_hot came out 1.17 to 1.37 times worse; four leave 0.77. signoff sim of
+   ``wake`` and ``wake_plain`` at the four corners then gave a deviation of
+   1.55, 3.60, 3.18 and -1.97 mV with the plain source (tt, ss_cold,
+   ss_hot, ff_hot), READY 19.0 to 19.1 us after EN, and -2.12 mV with IREF
+   late at ss_hot. The follower then settles 2 us before the release at
+   ss_hot. Speeding up the OTA's start-up (a faster sink reference, or a
+   clamp on the fold nodes) would also remove the cause and keep six settle
+   clocks, but changes the drawn OTA; it was not tried.
 
 Count width
    One counter serves the reset, settle and DET-hold counts, but its width

@@ -801,6 +801,67 @@ are numerical), the leakage into each summing node at 85 C (29 fA from the
 element less 11 to 13 fA into the open switch, equal on the replica), the
 steering switches' own charge, the sequencer's FAST rule and the noise.
 
+Review of the reset and settle counts
+-------------------------------------
+
+The counts went from N_RST = 8 and N_SETTLE = 6 to 11 and 3 in the change
+that was reviewed, and to 10 and 4 as built. A reviewer who had no part in
+it read the specification, the plan, the change and the sources, and ran
+copies of the wake deck, six mismatch samples at ff_hot and the sequencer's
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Plain IREF, no capacitor, ss_hot: the reset opened before the
+       follower settled (OTA start-up), so the output peaked 5.78 mV from
+       its operating point after READY; IREF 8 us late left 22.5 mV.
+     - high
+     - N_RST 10, N_SETTLE 4: 3.18 and -2.12 mV.
+     - rows wake_plain_source, wake_iref_late
+   * - N1
+     - Three settle clocks leave 0.84 of the release step at READY against
+       0.72 with six: a 6.0 mV step gives 5.05 mV, and six samples at
+       ff_hot came out 1.17 to 1.37 times worse (mean + 3 sigma 4.53
+       against 3.74 mV).
+     - high
+     - Four settle clocks (0.77), which still leave the follower 2 us at
+       ss_hot. The 30 samples were not run again.
+     - wake_mismatch (listed)
+   * - N2
+     - Once met, the pending rows of wake_iref_late and the plain source
+       would fail the whole run as rows under which nothing fails.
+     - medium
+     - Both rows left the pending list with the change.
+     - the whole run
+   * - N3
+     - The sequencer bench types the product's set as (8, 6, 8192) and the
+       reference model defaults to 8 and 6, so a change of the RTL alone
+       would still be checked at the old counts.
+     - low
+     - The bench's product set and the model's defaults moved with the
+       RTL.
+     - row seq_bench
+   * - N4
+     - The tone record's crest stayed at the old release, 32.58 us at tt.
+     - low
+     - The crest is at 34.58 us.
+     - rows tone_at_release, fast_window
+   * - N5
+     - With the plain source READY rises 19.0 to 19.1 us after EN, a clock
+       edge from 20 us, and no row judged that time (it was so before the
+       change).
+     - low
+     - wake_plain prints EN to READY, held to 20 us.
+     - row wake_plain_time
+
 Cases of the sequencer's bench
 ------------------------------
 
@@ -809,7 +870,7 @@ reference model written as clock counts rather than states, and compares
 every output 1 ns after every clock edge and every input change. It runs
 three parameter sets on one stimulus: a small one (N_RST 8, N_SETTLE 3,
 N_FAST 5), one whose window ends before READY (5, 4, 2) and the product's
-(8, 6, 8192). Besides the comparison it checks these cases directly.
+(10, 4, 8192). Besides the comparison it checks these cases directly.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,9 @@ its extracted netlist.
 
 The channel's figures are from one `signoff run signoff/lullwake.toml` of
 the circuits and benches of commit b61c701, in a clean clone by `.ci/run`,
-except the last row, from `make overload-run` runs outside CI. Every block is
+except the wake-up rows, from `signoff sim` runs of the `wake` and
+`wake_plain` benches at commit f03e165, which set the sequencer's reset and
+settle counts, and the last row, from `make overload-run` runs outside CI. Every block is
 simulated from its schematic netlist except the OTA, which is simulated from
 its extracted layout (capacitance only); the worst corner is named.
 
@@ -64,10 +66,12 @@ its extracted layout (capacitance only); the worst corner is named.
 | Element's offset, sigma of 30 samples | at most 1.5 mV | 1.23 mV | ss_hot |
 | Rest level at the listening operating point, own row | +-4 mV | -0.033 mV | ff_hot |
 | Release margin at vth 20 mV, mean - 3 sigma of 30 samples, own row | at least 1.5 mV | 10.6 mV | ss_cold |
-| Output error at READY, own row | +-5 mV | -1.91 mV | ss_hot |
-| Output error at READY with IREF 8 us late, own row | +-5 mV | -22.5 mV (open) | ss_hot |
-| IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | READY as intended, 2.77 mV of error after the dip | every corner |
-| Output step 60 us after the reset opens, own row | +-10 mV | 3.13 mV | ss_cold |
+| Output error at READY, own row | +-5 mV | -2.05 mV | ss_cold |
+| Output error at READY with IREF 8 us late, own row | +-5 mV | -2.12 mV | ss_hot |
+| Plain IREF (no capacitor): deviation from the operating point from READY on, own row | +-5 mV | 3.60 mV | ss_cold |
+| Plain IREF: EN to READY, own row | at most 20 us | 19.13 us | ff_hot |
+| IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | READY as intended, 3.15 mV of error after the dip | every corner |
+| Output step 60 us after the reset opens, own row | +-10 mV | 3.11 mV | ss_cold |
 | Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 49.0 uVrms | ff_hot |
 | Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | 3.90 mV | ff_hot |
 | 100 Hz tone above the threshold, then a burst: wrong decisions, own row | 0 | 0 | every corner |
