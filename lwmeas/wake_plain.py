@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 from lwmeas.rest import read_level, true_operating_point
@@ -10,37 +9,6 @@ from lwmeas.waves import MeasureError, column, core_supply, crossings, emit, int
 from lwmodel import decks
 
 RECORD_AFTER_ENABLE = 300e-6
-
-
-def read_lines(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        return handle.read().splitlines()
-
-
-def compose(deck_path, root, header, netlist, parameters):
-    """A bench deck with signoff's header and netlist and the project's includes written in.
-
-    The project's files name the checkout as $ROOT, which is filled in. Each
-    parameter becomes a .param line ahead of .end, which overrides the deck's
-    default as signoff's own lines do.
-    """
-    lines = read_lines(deck_path)
-    if not lines or lines[0].startswith("."):
-        raise MeasureError(f"{deck_path}: no title line")
-    if lines[-1].strip().lower() != ".end":
-        raise MeasureError(f"{deck_path}: does not end with .end")
-    body = []
-    for line in lines[1:-1]:
-        found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
-        if found:
-            body += read_lines(os.path.join(root, found.group(1)))
-        else:
-            body.append(line)
-    body = [line.replace("$ROOT", root) for line in body]
-    settings = [f".param {name}={value}" for name, value in parameters.items()]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])
 
 
 def deviation(times, enable, ready, output, level, logic_high, after_enable=RECORD_AFTER_ENABLE):
@@ -94,13 +62,13 @@ def main(argv=None):
 
         rest_folder = os.path.join(folder, "rest")
         os.makedirs(rest_folder, exist_ok=True)
-        decks.run(compose(args.rest_deck, root, header, netlist, {}), "run", rest_folder)
+        decks.run(decks.compose(args.rest_deck, root, header, netlist, {}), "run", rest_folder)
         true_operating_point(os.path.join(rest_folder, "run.log"))
         level = read_level(os.path.join(rest_folder, "operating_point.txt"))
 
         wake_folder = os.path.join(folder, "wake")
         os.makedirs(wake_folder, exist_ok=True)
-        decks.run(compose(args.wake_deck, root, header, netlist, {"iref_plain": 1}), "run", wake_folder)
+        decks.run(decks.compose(args.wake_deck, root, header, netlist, {"iref_plain": 1}), "run", wake_folder)
         path = os.path.join(wake_folder, "wake.txt")
         table = read_table(path)
         times = column(table, "time", path)

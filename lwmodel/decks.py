@@ -192,20 +192,56 @@ def includes(header, netlist, root):
     return "\n".join(f".include {path}" for path in (header, netlist, os.path.join(root, "benches", "testbench.spice")))
 
 
-def probe_stage(root):
-    """The gain stage with a source between the summing node and the OTA's inverting input.
+def read_lines(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    with open(path) as handle:
+        return handle.read().splitlines()
+
+
+def compose(deck_path, root, header, netlist, parameters):
+    """A bench deck with signoff's header and netlist and the project's includes written in.
+
+    The project's files name the checkout as $ROOT, which is filled in. Each
+    parameter becomes a .param line ahead of .end, which overrides the deck's
+    default as signoff's own lines do.
+    """
+    lines = read_lines(deck_path)
+    if not lines or lines[0].startswith("."):
+        raise ModelError(f"{deck_path}: no title line")
+    if lines[-1].strip().lower() != ".end":
+        raise ModelError(f"{deck_path}: does not end with .end")
+    body = []
+    for line in lines[1:-1]:
+        found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if found:
+            body += read_lines(os.path.join(root, found.group(1)))
+        else:
+            body.append(line)
+    body = [line.replace("$ROOT", root) for line in body]
+    settings = [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])
+
+
+def probe_stage(root, side="inn"):
+    """The gain stage with a source between a summing node and the OTA's input on that side.
 
     Its ac magnitude is the subcircuit parameter probe. The loop holds the OTA's
     inputs together, so the source reads the noise gain of the network on the
     summing node without the input pair's own capacitance, which the OTA's deck
-    measures.
+    measures. On the non-inverting side (inp) the gain is one more than on the
+    inverting side.
     """
+    if side not in ("inn", "inp"):
+        raise ModelError(f"no summing node {side}")
     path = os.path.join(root, "spice", "lw_gainstage.spice")
     with open(path) as handle:
         text = handle.read()
     edits = [
         (r"(?m)^\.subckt lw_gainstage (.*)$", r".subckt lw_gainstage_probe \1 probe=0"),
-        (r"(?m)^xota inp inn drive (.*)$", "xota inp gate drive \\1\nvprobe gate inn dc 0 ac {probe}"),
+        (r"(?m)^xota inp inn drive (.*)$",
+         ("xota inp gate drive" if side == "inn" else "xota gate inn drive")
+         + f" \\1\nvprobe gate {side} dc 0 ac {{probe}}"),
         (r"(?m)^\.ends lw_gainstage\s*$", ".ends lw_gainstage_probe"),
     ]
     for pattern, replacement in edits:

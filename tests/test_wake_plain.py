@@ -1,6 +1,7 @@
 import pytest
 
-from lwmeas.wake_plain import compose, deviation, main
+from lwmeas.wake_plain import deviation, main
+from lwmodel.decks import compose
 from lwmeas.waves import MeasureError
 
 HIGH = 1.2
