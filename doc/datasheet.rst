@@ -277,6 +277,13 @@ plain (1 uA with 100 Mohm and no capacitor).
      - 43.6
      - 49.0
      - uVrms
+   * - Noise frozen by the reset at the output, 3 sigma plus the error at READY (estimate)
+     - 5
+     - 13.18 (open)
+     - 12.86 (open)
+     - 15.02 (open)
+     - 16.55 (open)
+     - mV
    * - Wake-up, EN to READY with the output settled
      - 20
      - 18.17
@@ -378,7 +385,16 @@ plain (1 uA with 100 Mohm and no capacitor).
 
 The frozen noise is a random offset at each wake-up, estimated from a .noise
 run of the reset follower (``sampled`` bench); ngspice's devices are silent
-in transient, so no transient shows it.
+in transient, so no transient shows it. A difference frozen between the
+summing nodes reaches the output about 99 times larger, 3.60 to 4.86 mVrms
+over the corners (``frozen`` bench, signoff sim at commit 2ccb6c8). With the
+nominal error at READY, the output is then more than 5 mV from its operating
+point at READY in about 24 % of wake-ups at tt, 23 % at ss_cold, 30 % at
+ss_hot and 34 % at ff_hot, so the wake-up row fails in that share of
+wake-ups (open). Such a step bleeds with the fast setting's time constant of
+1.2 to 1.8 ms, and until then it moves the threshold by up to three quarters
+at vth = 20 mV. The kT/C noise of the two summing nodes alone, about 17 pF
+each, gives about 2.2 mVrms at the output.
 
 The active current from VDD is 118 uA at tt (limit 200 uA). The channel
 makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the

@@ -168,6 +168,36 @@ Overload run of the budget
    time step was not checked, although the tone bench's moves by about
    20 mV.
 
+Noise frozen at the release
+   The difference that the reset freezes between the summing nodes, 36 to
+   49 uVrms from 20 kHz upwards (``sampled``), reaches the output about 99
+   times larger once the loop has taken it up (``frozen``, a source in
+   series with the OTA's input, reset open). That is 3.6 to 4.9 mVrms, and
+   three sigma of it with the nominal error at READY is 12.9 to 16.6 mV
+   against the wake-up's 5 mV (estimate from .noise, signoff sim at commit
+   2ccb6c8). The step bleeds only with the fast setting's time constant.
+   The floor is the kT/C noise of the two summing nodes, about 17 pF each:
+   22 uVrms between them at 27 C, or 2.2 mVrms at the output, which alone
+   puts three sigma at 6.6 mV. Three attempts were estimated with copies of
+   the sampled deck at tt and ff_hot (schematic blocks, extracted OTA), and
+   none was kept:
+
+   - The plan's fallback, a Miller capacitor added during the reset, to
+     narrow the OTA's noise band: with Cc doubled the frozen noise was 41.6
+     and 48.4 uVrms at tt and ff_hot, with Cc four times as large 43.8 and
+     51.1, against 42.0 and 49.0. The OTA's own noise is not the main share.
+   - Capacitor units of twice the area (14.14 um square), every unit of
+     both summing nodes: 32.5 and 38.7 uVrms, 13.5 mV at ff_hot.
+   - Units of four times the area (20 um square): 26.3 and 31.9 uVrms,
+     11.5 mV at ff_hot, at four times the array's area, with the reset
+     switch's pole four times lower and the elements' corners four times
+     lower until the switch and the tails are scaled too.
+
+   The row frozen_at_ready stays listed with 16.6 mV at ff_hot, the design as
+   built. Meeting it needs the summing nodes' kT/C at least three times
+   smaller at the output, which this topology gives only with capacitors
+   about ten times as large.
+
 Tone stored at release
    With a 1 kHz tone of 0.3 mV peak (0.75 times the threshold referred to
    the input) at its crest when the reset opens, the output swings about a

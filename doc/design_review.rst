@@ -156,11 +156,17 @@ Second review of the plan
      - Estimated with a .noise run of the reset follower: the voltage across
        Cin less that across Cin', from 20 kHz upwards (slower noise cancels
        against its sample), is 38 to 52 uVrms at the corners, or about 4 to
-       5 mVrms at the output. It does not enter the wake row, because the
-       level that it shifts is the operating point that the output then
-       settles to, but it is a random offset at every wake-up. A row holds it
-       to 66 uVrms, so that its 3 sigma fits the offset row's 0.2 mV.
+       5 mVrms at the output. It is a random offset at every wake-up. A row
+       holds it to 66 uVrms, so that its 3 sigma fits the offset row's
+       0.2 mV.
      - ``sampled``, row sampled_noise
+   * - S6b
+     - The frozen step is an error at READY, which bleeds only over
+       milliseconds: 3.6 to 4.9 mVrms at the output, 3 sigma plus the error
+       12.9 to 16.6 mV against 5 mV.
+     - high
+     - Not fixed: the summing nodes' kT/C alone is 2.2 mVrms there.
+     - row frozen_at_ready (listed)
 
 Review of the changes made for the first build
 ----------------------------------------------

@@ -73,6 +73,7 @@ its extracted layout (capacitance only); the worst corner is named.
 | IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | READY as intended, 3.15 mV of error after the dip | every corner |
 | Output step 60 us after the reset opens, own row | +-10 mV | 3.11 mV | ss_cold |
 | Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 49.0 uVrms | ff_hot |
+| Frozen noise at the output, 3 sigma, plus the error at READY (estimate, `frozen` at commit 2ccb6c8), own row | at most 5 mV | 16.6 mV (open) | ff_hot |
 | Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | 3.90 mV | ff_hot |
 | 100 Hz tone above the threshold, then a burst: wrong decisions, own row | 0 | 0 | every corner |
 | Level from a 0.75 vth tone at release, 2 ms after the fast window, own row | +-10 mV | -2.28 mV | ss_cold |
