@@ -24,8 +24,8 @@ C {lab_pin.sym} 320 70 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 100 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 320 130 0 1 {name=l7 lab=tailr}
 C {lab_pin.sym} 320 100 0 1 {name=l8 lab=vdd}
-T {fast: eight more units, 102 um long, for a fast corner of 80 to 150 Hz in mismatch, steered to the tail or to vss so the sources never leave saturation} -120 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MFF l=102u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+T {fast: eight more units, 118 um long, for a fast corner of 80 to 150 Hz in mismatch, steered to the tail or to vss so the sources never leave saturation} -120 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MFF l=118u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=steerf}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 620 270 0 1 {name=l17 lab=steerf}
 C {lab_pin.sym} 580 300 0 0 {name=l18 lab=fast}
 C {lab_pin.sym} 620 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MFR l=102u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MFR l=118u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 20 530 0 1 {name=l23 lab=steerr}

@@ -11,14 +11,14 @@ C {ipin.sym} -200 -140 0 0 {name=p4 lab=rail}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
 T {conducts K tanh(v/2nUT) from a to b, K = itail/2304 alike in both directions} -120 -100 0 0 0.2 0.2 {}
-T {pair: 10/10 um in weak inversion for 0.6 mV of offset} -120 -60 0 0 0.2 0.2 {}
+T {pair: 100 um2 for 0.6 mV of offset, 5 um long because the gate-source charge grows as L squared: at 10/10 um the tail, which follows a, coupled 6 % of Cf into b in the fast setting} -120 -60 0 0 0.2 0.2 {}
 T {pair wells at vdd: on the tail, their gate-bulk capacitance would couple a to b and lower the gain by 4 dB} -120 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MPA l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MPA l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=na}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 60 0 0 {name=MPB l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 60 0 0 {name=MPB l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 280 60 0 0 {name=l6 lab=b}
 C {lab_pin.sym} 320 90 0 1 {name=l7 lab=nb}
