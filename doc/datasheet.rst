@@ -107,9 +107,9 @@ range.
 The pseudo-resistors across Cf and Cf' are scaled transconductors. Each
 conducts K tanh(v/2nUT) between its driven end and its summing node, alike
 in both directions, so a large signal stores no level on Cf. K is a copy of
-the bias divided by 2304, about 1 pA in the listen setting and 9.6 times that
-in the fast one, which sets the high-pass corner at 10.6 to 16.4 Hz (listen)
-and 90 to 132 Hz (fast) over the corners.
+the bias divided by 2304, about 1 pA in the listen setting and 8.5 times that
+in the fast one, which sets the high-pass corner at 10.8 to 16.8 Hz (listen)
+and 90 to 139 Hz (fast) over the corners.
 
 FAST selects the fast setting. The sequencer holds it high while the reset is
 closed, so the fast setting is in place when the reset opens, and for

@@ -311,11 +311,11 @@ and simulated in the whole channel on a branch that did not survive its
 checkout (the entries from "Division set by width over length" to "Fast
 window in the burst benches" below). It was then rebuilt from those entries
 and put into the macro (the entries after them). The element senses its
-driven end against the summing node with a 10/10 um hv PMOS pair in weak
-inversion and divides each branch current by 2304 onto the summing node,
+driven end against the summing node with a 20/5 um hv PMOS pair in weak
+inversion (10/10 um until "Gain in the fast setting" below) and divides each branch current by 2304 onto the summing node,
 sunk through NMOS and sourced through PMOS on a rail above VCM whose wells
 sit on it. Its tails are long copies of vbp, about 2.3 nA in the listen
-setting and 9.6 times that in the fast one.
+setting and 8.5 times that in the fast one (9.6 times until the same entry).
 
 The first build met every row that it ran to a figure in the whole channel,
 except the comparator chatter at 1 mVrms, which was open before: listen
@@ -583,6 +583,36 @@ Tone level against the time step
    of the fast window. The 0.4 us step saved no CPU (433 against 436 s), so
    the clocked records stay at 0.25 us. Not fixed: the figure does not yet
    count as settled by the time step, and stays listed.
+
+Gain in the fast setting
+   The closed-loop gain at 1 kHz was 39.22 to 39.46 dB over the corners in
+   the fast setting (``ac`` at fastset 1, signoff sim), under 39.5 dB, and
+   39.74 to 39.82 dB in the listen setting. In both settings the pair's
+   tail follows the output (0.37 of it at tt and 1 kHz). An AC copy of the
+   ac deck at tt, with a source in series with the element's summing-node
+   pin, read an admittance from out to inn of 11.3 fF in the fast setting
+   and 2.1 fF in the listen one, against Cf's 155 fF. Holding the tail at
+   AC ground took the fast figure to -7.2 fF, so the pair device whose gate
+   is the summing node coupled the tail in through its gate-source
+   capacitance. In weak inversion that capacitance follows the inversion
+   charge, which grows with the current and with the square of the length,
+   so the fast setting, ten times the listen current, showed it. The pair
+   keeps its 100 um2 for the offset at 20/5 um instead of 10/10 um: 0.1 fF
+   fast and 1.8 fF listen at tt. Deeper in weak inversion its gm/Id rises,
+   which raised the fast corner by 12 to 18 % (102 to 157 Hz, and 93 to
+   166 Hz in the samples at ss_hot and ss_cold), so the fast units went
+   from 102 to 118 um. A 14/7 um pair, tried first, gave 39.63 to 39.76 dB,
+   too little margin for ff at -20 C.
+   With the 20/5 um pair and 118 um units, signoff sim of ``ac`` and
+   ``element`` gave 39.82 to 39.96 dB fast, 39.74 to 39.82 dB listen, fast
+   corners 89.8 to 138.5 Hz (81.9 to 147.0 Hz in the samples), listen
+   corners 10.8 to 16.8 Hz (9.77 to 18.0 Hz) and the element's ratios and
+   offset within 0.002 of their figures before. A FAST edge with the drive
+   0.15 V off VCM now leaves 0.20 fC against the replica instead of 0.58 fC
+   (element with its bias at tt, a copy run). At ff with -20 C and 3.6 V,
+   a crossing outside CI, the fast gain is 39.85 dB (38.98 dB before) and
+   the corners read 20.8 and 169 Hz, outside their windows as they were
+   before (20.4 and 157 Hz).
 
 Benches
 -------

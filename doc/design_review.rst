@@ -797,6 +797,13 @@ copies of the element bench with its bias.
      - None needed at nominal. The wake bench reads the release step 60 us
        after the release, inside this transient, which its row's text says.
      - row release_residue
+   * - E4
+     - Fast setting: the tail follows the output and the 10/10 um pair's
+       gate-source capacitance put 11 fF from out to inn, so the gain at
+       1 kHz was 39.22 to 39.46 dB.
+     - medium
+     - Pair 20/5 um, fast units 118 um: 39.82 to 39.96 dB.
+     - rows gain_1k_fast, hp_corner_fast_mismatch
 
 Checked and found sound by the reviewer: the rail with either element driven
 to a rail and both sourcing (0.44 to 0.72 V above VCM, its diode keeping at
