@@ -40,17 +40,12 @@ def main(argv=None):
     parser.add_argument("--wake-deck", default="benches/wake.sp")
     args = parser.parse_args(argv)
     try:
-        settings = {}
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            settings[name] = os.environ.get(name)
-            if not settings[name]:
-                raise MeasureError(f"{name} is not set; the bench runs under signoff")
-        folder, header, netlist = settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-        root = os.getcwd()
+        corner = decks.Corner()
+        folder, root = corner.folder, corner.root
         vcore = core_supply()
 
         # frozen difference, from .noise of the reset follower
-        log = decks.run(decks.compose(args.sampled_deck, root, header, netlist, {}), "sampled", folder)
+        log, _ = corner.run_bench_deck(args.sampled_deck, "sampled")
         frozen_in = decks.printed(log, "frozen_in_uvrms") * 1e-6
 
         # output step per volt frozen in series with the OTA's input, reset
@@ -61,7 +56,7 @@ def main(argv=None):
 
         def deck(guess):
             return decks.STAGE.format(what="output step per volt frozen at the OTA's input",
-                                      includes=decks.includes(header, netlist, root),
+                                      includes=decks.includes(corner.header, corner.netlist, root),
                                       stage_file="release_stage.spice", bias=circuit.bias(guess),
                                       stage=circuit.stage("lw_gainstage_probe", " probe={probeset}"),
                                       options=decks.OPTIONS, analyses=TRANSFER)
@@ -69,9 +64,7 @@ def main(argv=None):
         transfer = decks.printed(decks.run_guessing(deck, "transfer", folder), "transfer")
 
         # nominal wake-up with the hub's reference current
-        wake_folder = os.path.join(folder, "wake")
-        os.makedirs(wake_folder, exist_ok=True)
-        decks.run(decks.compose(args.wake_deck, root, header, netlist, {}), "run", wake_folder)
+        _, wake_folder = corner.run_bench_deck(args.wake_deck, "wake")
         path = os.path.join(wake_folder, "wake.txt")
         table = read_table(path)
         _, error, _, _ = wake_figures(column(table, "time", path), column(table, "v(en)", path),

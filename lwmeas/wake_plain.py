@@ -51,24 +51,14 @@ def main(argv=None):
     parser.add_argument("--wake-deck", default="benches/wake.sp")
     args = parser.parse_args(argv)
     try:
-        settings = {}
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            settings[name] = os.environ.get(name)
-            if not settings[name]:
-                raise MeasureError(f"{name} is not set; the bench runs under signoff")
-        folder, header, netlist = settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-        root = os.getcwd()
+        corner = decks.Corner()
         vcore = core_supply()
 
-        rest_folder = os.path.join(folder, "rest")
-        os.makedirs(rest_folder, exist_ok=True)
-        decks.run(decks.compose(args.rest_deck, root, header, netlist, {}), "run", rest_folder)
+        _, rest_folder = corner.run_bench_deck(args.rest_deck, "rest")
         true_operating_point(os.path.join(rest_folder, "run.log"))
         level = read_level(os.path.join(rest_folder, "operating_point.txt"))
 
-        wake_folder = os.path.join(folder, "wake")
-        os.makedirs(wake_folder, exist_ok=True)
-        decks.run(decks.compose(args.wake_deck, root, header, netlist, {"iref_plain": 1}), "run", wake_folder)
+        _, wake_folder = corner.run_bench_deck(args.wake_deck, "wake", {"iref_plain": 1})
         path = os.path.join(wake_folder, "wake.txt")
         table = read_table(path)
         times = column(table, "time", path)

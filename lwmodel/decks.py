@@ -223,6 +223,24 @@ def compose(deck_path, root, header, netlist, parameters):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])
 
 
+class Corner:
+    """A command bench's corner as signoff gives it: its folder, header and netlist."""
+
+    def __init__(self):
+        values = [os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+        if not all(values):
+            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are not all set; it runs under signoff")
+        self.folder, self.header, self.netlist = values
+        self.root = os.getcwd()
+
+    def run_bench_deck(self, deck_path, subfolder, parameters=None):
+        """Run one of the project's bench decks in a folder of its own; return (log, folder)."""
+        folder = os.path.join(self.folder, subfolder)
+        os.makedirs(folder, exist_ok=True)
+        text = compose(deck_path, self.root, self.header, self.netlist, parameters or {})
+        return run(text, "run", folder), folder
+
+
 def probe_stage(root, side="inn"):
     """The gain stage with a source between a summing node and the OTA's input on that side.
 
