@@ -149,18 +149,14 @@ Electrical characteristics
 --------------------------
 
 Figures are from one ``signoff run signoff/lullwake.toml`` of the circuits
-and benches of commit b61c701 in a clean clone by ``.ci/run``, with every
+and benches of commit 9a7f5d4 in a clean clone by ``.ci/run``, with every
 block simulated from its schematic netlist except the OTA, which is simulated
 from its extracted layout (capacitance only). The model's row is from the
 model bench in the same run. The corners are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the
-passives at their matching extremes and vth = 40 mV unless stated. The
-wake-up rows, the output step after the reset opens and the rows with a
-plain IREF are from ``signoff sim`` runs of the ``wake`` and ``wake_plain``
-benches at the four corners at commit f03e165, which set the reset and
-settle counts of the sequencer; IREF comes from the hub model of the
-benches (1 uA with 100 Mohm and 1 pF across the source) unless the row says
-plain (1 uA with 100 Mohm and no capacitor).
+passives at their matching extremes and vth = 40 mV unless stated. IREF
+comes from the hub model of the benches (1 uA with 100 Mohm and 1 pF across
+the source) unless the row says plain (1 uA with 100 Mohm and no capacitor).
 
 .. list-table::
    :header-rows: 1
@@ -174,31 +170,31 @@ plain (1 uA with 100 Mohm and no capacitor).
      - Unit
    * - Closed-loop gain at 1 kHz
      - 39.5 to 40.5
-     - 39.77
-     - 39.79
+     - 39.78
+     - 39.82
      - 39.78
      - 39.74
      - dB
-   * - Closed-loop gain at 1 kHz, fast setting (reported)
-     - 
-     - 39.28
-     - 39.34
-     - 39.46
-     - 39.23
+   * - Closed-loop gain at 1 kHz, fast setting
+     - 39.5 to 40.5
+     - 39.88
+     - 39.95
+     - 39.88
+     - 39.82
      - dB
    * - High-pass corner, listen setting
      - 9 to 20
-     - 14.9
-     - 16.6
-     - 10.7
-     - 13.3
+     - 15.1
+     - 16.8
+     - 10.8
+     - 13.4
      - Hz
    * - High-pass corner, fast setting
      - 80 to 150
-     - 121.4
-     - 132.9
-     - 90.9
-     - 110.2
+     - 124.4
+     - 138.5
+     - 89.8
+     - 111.3
      - Hz
    * - Input noise, 100 Hz to 20 kHz
      - 10
@@ -209,10 +205,10 @@ plain (1 uA with 100 Mohm and no capacitor).
      - uVrms
    * - Input noise, 100 Hz to 20 kHz, fast setting (reported)
      - 
-     - 4.59
-     - 4.03
-     - 4.99
-     - 5.36
+     - 4.48
+     - 3.92
+     - 4.91
+     - 5.25
      - uVrms
    * - Phase margin, reset follower at VCM = 1.3 V
      - 55
@@ -223,10 +219,10 @@ plain (1 uA with 100 Mohm and no capacitor).
      - deg
    * - Phase margin, 40 dB loop
      - 55
+     - 90.4
      - 90.5
-     - 90.6
-     - 90.5
-     - 90.5
+     - 90.4
+     - 90.4
      - deg
    * - OTA open-loop DC gain, in the channel
      - 80
@@ -238,14 +234,14 @@ plain (1 uA with 100 Mohm and no capacitor).
    * - Offset at the threshold, worst of mean +- 3 sigma
      - 0.2
      - 0.098
-     - 0.099
+     - 0.098
      - 0.099
      - 0.096
      - mV
    * - Release margin at vth = 20 mV, mean - 3 sigma
      - 1.5
      - 10.8
-     - 10.6
+     - 10.7
      - 10.7
      - 11.1
      - mV
@@ -265,94 +261,94 @@ plain (1 uA with 100 Mohm and no capacitor).
      - 
    * - Element's sourced against sunk limit, fast
      - 0.9 to 1.1
-     - 0.963
-     - 0.977
+     - 0.961
+     - 0.975
      - 1.003
      - 0.962
      - 
    * - Noise frozen by the reset, referred to the input (estimate)
      - 66
-     - 42.0
-     - 36.2
-     - 43.6
-     - 49.0
+     - 41.7
+     - 36.0
+     - 43.3
+     - 48.6
      - uVrms
    * - Noise frozen by the reset at the output, 3 sigma plus the error at READY (estimate)
      - 5
-     - 13.18 (open)
-     - 12.86 (open)
-     - 15.02 (open)
-     - 16.55 (open)
+     - 13.14 (open)
+     - 13.10 (open)
+     - 15.10 (open)
+     - 16.69 (open)
      - mV
    * - Wake-up, EN to READY with the output settled
      - 20
-     - 18.17
+     - 17.99
      - 18.01
-     - 18.20
-     - 18.11
+     - 18.08
+     - 18.14
      - us
    * - Output error at READY
      - +-5
-     - -0.67
-     - -2.05
-     - -2.00
-     - 1.97
+     - -0.69
+     - -2.31
+     - -2.18
+     - 2.22
      - mV
    * - Output error at READY, IREF 8 us late
      - +-5
-     - -0.67
-     - -2.05
-     - -2.12
-     - 1.97
+     - -0.66
+     - -2.31
+     - -2.18
+     - 2.19
      - mV
    * - Wake-up, EN to READY, plain IREF
      - 20
-     - 19.00
-     - 19.09
-     - 19.03
-     - 19.13
+     - 19.23
+     - 19.22
+     - 19.23
+     - 19.07
      - us
    * - Largest deviation from the operating point from READY to 300 us after EN, plain IREF
      - +-5
-     - 1.55
-     - 3.60
-     - 3.18
-     - -1.97
+     - 1.46
+     - 3.78
+     - 3.27
+     - -2.36
      - mV
    * - Output step 60 us after the reset opens
      - +-10
-     - 1.09
-     - 3.11
-     - 2.64
-     - -2.44
+     - 1.08
+     - 3.32
+     - 2.76
+     - -2.75
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven up
      - +-10
-     - -0.51
-     - -2.48
-     - -1.09
-     - 3.32
+     - -0.41
+     - -2.91
+     - -1.26
+     - 2.69
      - mV
    * - Rest level 2 ms after a 3-cycle 30 mV burst, output last driven down
      - +-10
-     - 0.29
-     - -1.84
-     - -0.10
-     - 3.90
+     - 0.31
+     - -2.36
+     - -0.45
+     - 3.47
      - mV
    * - Level from a 0.75 vth tone at release, 2 ms after the fast window, positive crest
      - +-10
-     - -0.84
-     - -1.34
-     - 0.29
-     - -0.12
+     - -1.74
+     - -1.09
+     - 0.73
+     - 0.02
      - mV
    * - Level from a 0.75 vth tone at release, 2 ms after the fast window, negative crest
      - +-10
-     - -1.86
-     - -2.28
-     - -0.23
-     - -0.21
+     - -1.70
+     - -2.19
+     - 0.05
+     - -0.55
      - mV
    * - Bias start-up to 1 %
      - 10
@@ -363,10 +359,10 @@ plain (1 uA with 100 Mohm and no capacitor).
      - us
    * - Power-down current, VDD and IREF pins
      - 100
-     - 4.16
+     - 4.17
      - 3.26
-     - 2.89
-     - 12.18
+     - 2.92
+     - 12.22
      - nA
    * - Core-supply current in power-down
      - reported
@@ -386,12 +382,11 @@ plain (1 uA with 100 Mohm and no capacitor).
 The frozen noise is a random offset at each wake-up, estimated from a .noise
 run of the reset follower (``sampled`` bench); ngspice's devices are silent
 in transient, so no transient shows it. A difference frozen between the
-summing nodes reaches the output about 99 times larger, 3.60 to 4.86 mVrms
-over the corners (``frozen`` bench, signoff sim at commit 2ccb6c8). With the
-nominal error at READY, the output is then more than 5 mV from its operating
-point at READY in about 24 % of wake-ups at tt, 23 % at ss_cold, 30 % at
-ss_hot and 34 % at ff_hot, so the wake-up row fails in that share of
-wake-ups (open). Such a step bleeds with the fast setting's time constant of
+summing nodes reaches the output about 99 times larger, 3.60 to 4.82 mVrms
+over the corners (``frozen`` bench). With the nominal error at READY, the
+output is then more than 5 mV from its operating point at READY in about
+24 % of wake-ups at tt, 25 % at ss_cold, 30 % at ss_hot and 35 % at ff_hot,
+so the wake-up row fails in that share of wake-ups (open). Such a step bleeds with the fast setting's time constant of
 1.2 to 1.8 ms, and until then it moves the threshold by up to three quarters
 at vth = 20 mV. The kT/C noise of the two summing nodes alone, about 17 pF
 each, gives about 2.2 mVrms at the output.
@@ -401,7 +396,8 @@ makes no wrong decision at any corner with vth of 20, 40 and 200 mV, and the
 wake-up cases with IREF absent and a 20 us VDD dip behave as the sequencer
 intends at every corner (rows of ``signoff/lullwake.toml``), except that a
 VDD dip gives one WAKE pulse before READY falls. The reset follower needs
-12.7 to 13.1 us from EN to settle at ss_hot, most of it for the OTA to start,
+12.7 to 13.1 us from EN to settle at ss_hot with a plain IREF, most of it for
+the OTA to start,
 so the reset stays closed for ten clocks after bias_ok and READY rises four
 clocks after it opens. The operating point that the deviation row refers to
 is the rest bench's listening operating point at the same corner, and from
@@ -412,14 +408,13 @@ synchronisers.
 
 The high-pass corner stays inside its windows in 30 fixed-seed mismatch
 samples at ss_hot and ss_cold, where its nominal figure is lowest and
-highest: 9.69 to 17.68 Hz in the listen setting and 83.5 to 139.8 Hz in the
+highest: 9.77 to 18.0 Hz in the listen setting and 81.9 to 147.0 Hz in the
 fast one. The element's sourced and sunk limits differ by up to 10.6 % in
 the same samples at ss_hot (open).
 
 The comparator's hysteresis is centred on the threshold. It is 3.8 to 4.2 mV
 over the corners, each figure the mean of five fixed-seed mismatch samples
-of lw_comp with its bias (model bench, ``signoff sim`` at each corner of
-commit 41c8880, schematic). With 0.6 mVrms
+of lw_comp with its bias (model bench). With 0.6 mVrms
 of noise at its input, 1.34 times the channel's worst output noise, a slow
 signal crossing the threshold gives exactly one DET edge a crossing in every
 mismatch sample at every corner (row comparator_chatter). With 1 mVrms, the
@@ -433,7 +428,7 @@ in the fast setting, at every corner
 (``burst`` bench, row burst_100hz).
 
 After three cycles of a 30 mV, 1 kHz burst that drives the output to both
-rails, the rest level returns to within 3.9 mV of its level before the burst
+rails, the rest level returns to within 3.5 mV of its level before the burst
 in 2 ms at every corner, for either sign of the last half-cycle (``overload``
 bench, row overload_recovery).
 
@@ -441,7 +436,8 @@ After the plan's overload case, 50 ms of a 30 mV, 1 kHz burst with the
 sequencer in the loop, the rest level 20 ms later is within 2.9 mV of its
 level before at tt, ss_cold and ss_hot and within 6.8 mV at ff_hot, for
 either sign of the last half-cycle (``make overload-run``, one run at each
-corner outside CI, schematic with the extracted OTA).
+corner outside CI, schematic with the extracted OTA, at commit b61c701; not
+run again with the 20/5 um element pair and the present reset counts).
 
 After the fast window has ended, a 5 kHz burst at twice the threshold is
 caught and one at half of it is not, at every corner (``burst_late`` bench).
@@ -466,17 +462,18 @@ comparator's hysteresis. The model bench fits it at each corner from the
 OTA's own .noise, the gain stage's AC response and five fixed-seed mismatch
 samples of the OTA and comparator, and compares its integrated input noise
 from 100 Hz to 20 kHz with the channel's .noise. The noise gain that it fits
-is 1.39 to 1.49, because the input pair's gate capacitance (3.2 to 3.4 pF)
+is 1.40 to 1.50, because the input pair's gate capacitance (3.2 to 3.3 pF)
 acts on both inputs through the replica network.
 
-The model runs the records that transistors cannot (``make records``, model
-figures). In silence the predicted false-trigger rate is below 1e-300 per
-hour at every vth from 20 to 200 mV, because the trip level lies 46 to 475
-standard deviations of the output noise above rest; the rate formula read 20
-to 30 % above a counted 52 s record at 2 to 3 standard deviations. Three-cycle
-tone bursts from 100 Hz to 4 kHz at random phase, through a -38 dBV/Pa
+The model runs the records that transistors cannot (``make records`` on the
+parameters that the model bench fitted in the whole run, model figures). In
+silence the predicted false-trigger rate is below 1e-300 per hour at every
+vth from 20 to 200 mV, because the trip level lies 46 to 509 standard
+deviations of the output noise above rest; the rate formula read 20 to 27 %
+above a counted 2 s record at 2 to 3 standard deviations. Three-cycle tone
+bursts from 100 Hz to 4 kHz at random phase, through a -38 dBV/Pa
 microphone, are detected half the time at 61.5 dB SPL and 99 % of the time at
-62.8 dB SPL with vth = 40 mV at tt (55.7 and 57.2 dB SPL at 20 mV, 75.5 and
+62.8 dB SPL with vth = 40 mV at tt (55.7 and 57.0 dB SPL at 20 mV, 75.4 and
 76.0 dB SPL at 200 mV); ss_hot, the worst corner, is at most 0.7 dB higher.
 
 Layout

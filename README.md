@@ -6,8 +6,8 @@ capacitive-feedback gain stage built around a two-stage OTA, compensated by a
 Miller capacitor with a series nulling resistor. A continuous-time comparator
 with hysteresis compares the amplified signal with the hub's threshold and
 raises WAKE. The pseudo-resistors across the feedback capacitors are
-scaled transconductors with a listen setting (high-pass corner 10.6 to
-16.4 Hz) and a fast setting (90 to 132 Hz) that the sequencer selects after
+scaled transconductors with a listen setting (high-pass corner 10.8 to
+16.8 Hz) and a fast setting (90 to 139 Hz) that the sequencer selects after
 each release and while DET is high. A sequencer on the hub's 1.2 V core supply
 wakes the channel from power-down in about 18 us, and in power-down the macro
 draws nanoamps. The OTA
@@ -34,22 +34,23 @@ its extracted netlist.
 ## Results
 
 The channel's figures are from one `signoff run signoff/lullwake.toml` of
-the circuits and benches of commit b61c701, in a clean clone by `.ci/run`,
-except the wake-up rows, from `signoff sim` runs of the `wake` and
-`wake_plain` benches at commit f03e165, which set the sequencer's reset and
-settle counts, and the last row, from `make overload-run` runs outside CI. Every block is
+the circuits and benches of commit 9a7f5d4, in a clean clone by `.ci/run`,
+except the last row, from `make overload-run` runs of an earlier release
+outside CI (commit b61c701, with the 10/10 um element pair and the reset
+and settle counts of 8 and 6 clocks). Every block is
 simulated from its schematic netlist except the OTA, which is simulated from
 its extracted layout (capacitance only); the worst corner is named.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | Closed-loop gain at 1 kHz | 40 +- 0.5 dB | 39.74 dB | ff_hot |
+| The same in the fast setting, own row | 40 +- 0.5 dB | 39.82 dB | ff_hot |
 | Input noise, 100 Hz to 20 kHz | at most 10 uVrms | 4.56 uVrms | ff_hot |
 | OTA phase margin, reset follower at VCM = 1.3 V | at least 55 deg | 65.0 deg | ff_hot |
-| OTA phase margin, 40 dB loop | at least 55 deg | 90.5 deg | ss_hot |
+| OTA phase margin, 40 dB loop | at least 55 deg | 90.4 deg | ss_hot |
 | OTA open-loop DC gain, in the channel | at least 80 dB | 119.3 dB | ff_hot |
 | Channel offset, mean +- 3 sigma, 30 samples | +-0.2 mV | 0.099 mV | ss_hot |
-| Wake-up, EN to READY with the output settled | at most 20 us | 18.2 us | ss_hot |
+| Wake-up, EN to READY with the output settled | at most 20 us | 18.1 us | ff_hot |
 | Active current | at most 200 uA at tt | 118 uA | tt |
 | Power-down current, VDD and IREF pins | at most 100 nA | 12.2 nA | ff_hot |
 | Core-supply leakage in power-down (reported) | none | 48 nA | ff_hot |
@@ -57,26 +58,26 @@ its extracted layout (capacitance only); the worst corner is named.
 | Wrong decisions of the whole channel, vth 20 and 200 mV | 0 | 0 | every corner |
 | Model against transistors, input noise (model bench) | +-1.5 dB | -0.27 dB | ss_cold |
 | Sequencer bench and reset test | 0 failures, 0 unknowns | 0, 0 | |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.68 ns, 0.101 ns | slow and fast Liberty |
-| Listen corner, own row, and in 30 samples at ss_hot and ss_cold | 9 to 20 Hz | 10.7 Hz, samples 9.69 to 17.7 Hz | ss_hot |
-| Fast corner, own row, and in 30 samples at ss_hot and ss_cold | 80 to 150 Hz | 90.9 Hz, samples 83.5 to 139.8 Hz | ss_hot |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | 0, 9.69 ns, 0.098 ns | slow and fast Liberty |
+| Listen corner, own row, and in 30 samples at ss_hot and ss_cold | 9 to 20 Hz | 10.8 Hz, samples 9.77 to 18.0 Hz | ss_hot |
+| Fast corner, own row, and in 30 samples at ss_hot and ss_cold | 80 to 150 Hz | 89.8 Hz, samples 81.9 to 147.0 Hz | ss_hot |
 | Element's sourced against sunk limit, listen, own row | 0.9 to 1.1 | 1.048 | ss_hot |
 | The same in 30 samples at ss_hot | 0.9 to 1.1 | 1.106 (open) | ss_hot |
-| Element's sourced against sunk limit, fast, and in 30 samples at tt | 0.9 to 1.1 | 0.962, samples 0.913 | tt |
+| Element's sourced against sunk limit, fast, and in 30 samples at tt | 0.9 to 1.1 | 0.961, samples 0.912 | tt |
 | Element's offset, sigma of 30 samples | at most 1.5 mV | 1.23 mV | ss_hot |
 | Rest level at the listening operating point, own row | +-4 mV | -0.033 mV | ff_hot |
-| Release margin at vth 20 mV, mean - 3 sigma of 30 samples, own row | at least 1.5 mV | 10.6 mV | ss_cold |
-| Output error at READY, own row | +-5 mV | -2.05 mV | ss_cold |
-| Output error at READY with IREF 8 us late, own row | +-5 mV | -2.12 mV | ss_hot |
-| Plain IREF (no capacitor): deviation from the operating point from READY on, own row | +-5 mV | 3.60 mV | ss_cold |
-| Plain IREF: EN to READY, own row | at most 20 us | 19.13 us | ff_hot |
-| IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | READY as intended, 3.15 mV of error after the dip | every corner |
-| Output step 60 us after the reset opens, own row | +-10 mV | 3.11 mV | ss_cold |
-| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 49.0 uVrms | ff_hot |
-| Frozen noise at the output, 3 sigma, plus the error at READY (estimate, `frozen` at commit 2ccb6c8), own row | at most 5 mV | 16.6 mV (open) | ff_hot |
-| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | 3.90 mV | ff_hot |
+| Release margin at vth 20 mV, mean - 3 sigma of 30 samples, own row | at least 1.5 mV | 10.7 mV | ss_cold |
+| Output error at READY, own row | +-5 mV | -2.31 mV | ss_cold |
+| Output error at READY with IREF 8 us late, own row | +-5 mV | -2.31 mV | ss_cold |
+| Plain IREF (no capacitor): deviation from the operating point from READY on, own row | +-5 mV | 3.78 mV | ss_cold |
+| Plain IREF: EN to READY, own row | at most 20 us | 19.23 us | ss_hot |
+| IREF absent, VDD dip: own rows | see `signoff/lullwake.toml` | READY as intended, 3.22 mV of error after the dip | every corner |
+| Output step 60 us after the reset opens, own row | +-10 mV | 3.32 mV | ss_cold |
+| Noise frozen by the reset, input-referred estimate, own row | at most 66 uVrms | 48.6 uVrms | ff_hot |
+| Frozen noise at the output, 3 sigma, plus the error at READY (estimate), own row | at most 5 mV | 16.7 mV (open) | ff_hot |
+| Rest level 2 ms after a 3-cycle 30 mV burst, own row | +-10 mV | 3.47 mV | ff_hot |
 | 100 Hz tone above the threshold, then a burst: wrong decisions, own row | 0 | 0 | every corner |
-| Level from a 0.75 vth tone at release, 2 ms after the fast window, own row | +-10 mV | -2.28 mV | ss_cold |
+| Level from a 0.75 vth tone at release, 2 ms after the fast window, own row | +-10 mV | -2.19 mV | ss_cold |
 | DET edges after the fast window in that record, own row | 0 | 0 | every corner |
 | Fast window in clocks, own rows | 8192 +- 2 | 8194 | every corner |
 | Bursts at 2 and 0.5 vth after the fast window: wrong decisions, own row | 0 | 0 | every corner |
@@ -89,10 +90,10 @@ with netgen, its extracted open-loop gain is 119.6 to 123.1 dB over the
 corners, and it covers 64052 um2 (361.6 by 177.1 um). The project's own rule
 measurements find every N+ area within 19.1 um of a substrate tie.
 
-The stretch rows read 4.56 uVrms of noise against 6 (met) and 18.2 us of
+The stretch rows read 4.56 uVrms of noise against 6 (met) and 18.1 us of
 wake-up against 10 (missed, and out of reach while the release step settles
 with a time constant of about 16 us at ff_hot). The input noise in the fast
-setting is 5.36 uVrms at worst (reported). Everything still open is listed in
+setting is 5.25 uVrms at worst (reported). Everything still open is listed in
 `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
 
 ## Building and testing
