@@ -540,40 +540,42 @@ IREF late at ss_hot
    and the fix.
 
 Time of the whole run
-   The clean-clone ``.ci/run`` of commit b61c701 took 42 minutes of wall time
-   and 223 CPU-minutes on 8 cores, while other simulations shared the cores
-   (load 11 to 13), over the aim of 185 CPU-minutes; the run of 178cbbc,
-   with the same simulations and the cores to itself, took 29.8 minutes and
-   225 CPU-minutes. The table gives each
-   bench's runs and their wall time summed over the runs, from the run
-   folders' file times, which overstates CPU under that load by about half.
+   The clean-clone ``.ci/run`` of commit 9a7f5d4 took 42.7 minutes of wall
+   time and 328 CPU-minutes on 8 cores with the cores to itself (load 8),
+   against 29.8 minutes and 225 CPU-minutes for the run of 178cbbc in an
+   earlier session. The table gives each bench's runs and their wall time
+   summed over the runs, from the run folders' file times; at a load of 8
+   on 8 cores that is close to their CPU.
 
    ============  =====  ===========  ===============
    Bench         Runs   Run-minutes  Longest run (m)
    ============  =====  ===========  ===============
-   tone          8      63.8         9.9
-   channel       9      49.3         6.4
-   offset        120    49.1         0.6
-   burst         4      47.4         11.9
-   overload      8      36.8         7.5
-   burst_late    4      27.4         7.1
-   wake          16     19.0         1.9
-   pd            4      10.4         2.8
-   model         4      6.0          1.8
-   chatter       20     4.8          0.3
-   ac            128    4.7          0.1
-   flow          1      2.8          2.8
-   rest          4      2.3          0.7
-   element       64     2.1          under 0.1
-   the rest      32     3.1          0.6
+   tone          8      81.2         11.0
+   burst         4      51.1         13.3
+   offset        120    46.9         0.6
+   channel       9      38.2         4.5
+   burst_late    4      37.2         10.1
+   overload      8      16.9         3.7
+   wake          16     12.6         1.0
+   pd            4      8.8          2.3
+   ac            128    7.8          0.1
+   chatter       20     7.4          0.5
+   model         4      6.2          1.8
+   element       64     3.5          0.1
+   wake_plain    4      3.5          0.9
+   frozen        4      3.3          0.9
+   the rest      26     5.6          1.5
    ============  =====  ===========  ===============
 
-   In ``signoff sim`` runs at a load of 7 to 12 the CPU of one run was
-   about 7.3 minutes for tone, 9.0 for burst and 7.3 for burst_late, and
-   0.23 minutes for an offset run. The clocked records take most of the
-   budget, so the tone's negative crest and the late bursts are the first
-   candidates to share one record (about 22 CPU-minutes less). Not done in
-   this release, and listed.
+   The benches added in this release (wake_plain, frozen and the wake
+   record's 70 us more) take about 9 CPU-minutes. The clocked records ran
+   about 1.4 times as long a run as in the earlier session's table: a tone
+   run at tt with the 10/10 um pair and the earlier counts took 11.4 to
+   11.9 minutes on this machine while five other runs shared it, so the
+   machine, not the change, accounts for most of it. The clocked records
+   take most of the budget, so the tone's negative crest and the late
+   bursts are the first candidates to share one record. Not done in this
+   release, and listed.
 
 Tone level against the time step
    With the clocked tone record at tt and the negative crest, the level 2 ms
