@@ -570,9 +570,9 @@ Time of the whole run
    The benches added in this release (wake_plain, frozen and the wake
    record's 70 us more) take about 9 CPU-minutes. The clocked records ran
    about 1.4 times as long a run as in the earlier session's table: a tone
-   run at tt with the 10/10 um pair and the earlier counts took 11.4 to
-   11.9 minutes on this machine while five other runs shared it, so the
-   machine, not the change, accounts for most of it. The clocked records
+   run at tt with the 10/10 um pair (commit f03e165) took 11.4 to 11.9
+   minutes on this machine while five other runs shared it, so the machine,
+   not the element, accounts for most of it. The clocked records
    take most of the budget, so the tone's negative crest and the late
    bursts are the first candidates to share one record. Not done in this
    release, and listed.
