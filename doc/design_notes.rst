@@ -633,6 +633,23 @@ Operating point in power-down
    node discharged, with the supplies ramped in 2 us, which is also the
    deepest power-down state (VCM and both inputs at VSS).
 
+Command benches and the project's includes
+   The first run of ``wake_plain`` found READY never rising, because the
+   deck it wrote included benches/testbench.spice by name, whose d_cosim
+   model names the checkout as $ROOT, which signoff fills in only for the
+   decks that it writes itself. The command benches now write the project's
+   included files into the deck with $ROOT filled in.
+
+Transfer of the frozen difference
+   Taken as inn's whole capacitance against Cf, from a current into inn with
+   the output held by 1 F, the transfer came out 84.9 at tt, less than Cin
+   against Cf (98). With the output held the OTA runs open loop and its
+   input pair no longer sits as it does at the release. The ``frozen`` bench
+   uses a source in series with the OTA's non-inverting input with the loop
+   closed, 99.1 to 99.9 over the corners, which leaves out the pair's own
+   capacitance (about 3.2 pF) that a difference on the nodes themselves also
+   charges.
+
 Offset rest point
    The first offset bench took the rest point after the gain-measuring step
    at the source, which added the step's 10 mV at the output to the offset
