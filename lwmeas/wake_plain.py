@@ -65,7 +65,7 @@ def main(argv=None):
         output = [out - vcm for out, vcm in zip(column(table, "v(xdut.xafe.out)", path),
                                                  column(table, "v(vcm)", path))]
         t_ready, at_ready, worst = deviation(times, column(table, "v(en)", path), column(table, "v(ready)", path),
-                                    output, level, vcore)
+                                             output, level, vcore)
     except (MeasureError, OSError) as problem:
         print(f"wake_plain: {problem}", file=sys.stderr)
         return 1
